@@ -1,9 +1,9 @@
 CONFIG := signoff/kirb.toml
 CORNER ?= tt
 
-.PHONY: all sim test signoff ramp20 gamma clean
+.PHONY: all sim test signoff ramp20 gamma clean layout layout-png
 
-all:
+all: layout
 	mkdir -p build
 
 sim: all
@@ -20,6 +20,16 @@ ramp20: all
 
 gamma: all
 	python3 benches/standalone.py benches/gamma.sp $(CORNER) 1.8 85
+
+layout:
+	rm -rf build/magic build/gds/kirb_ota.gds
+	mkdir -p build/magic build/gds
+	cd build/magic && KIRB_GDS=$(CURDIR)/build/gds/kirb_ota.gds magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/kirb_ota.tcl < /dev/null > magic.log 2>&1
+	test -s build/gds/kirb_ota.gds || { tail -20 build/magic/magic.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) doc/layout.py build/gds/kirb_ota.gds doc/kirb_ota_layout.png
 
 clean:
 	rm -rf build

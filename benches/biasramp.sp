@@ -27,8 +27,8 @@ xdut vinp vinn voutp voutn iref clk1 clk2 en trim4 trim3 trim2 trim1 trim0 vdd 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmbp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdbn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdci.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmcp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsvcn.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xboostn.xtail.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xboostp.xtail.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmbp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdbn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdci.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmcp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsvcn.msky130_fd_pr__pfet_01v8[id] v(vdd) v(xdut.vcn) v(xdut.vcp) v(xdut.bnp) v(xdut.bnn) v(xdut.bpp) v(xdut.bpn)
 tran 10n 72u 0 50n
-wrdata biasramp.txt @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmbp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdbn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdci.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmcp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsvcn.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xboostn.xtail.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xboostp.xtail.msky130_fd_pr__nfet_01v8[id]
+wrdata biasramp.txt @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmbp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdbn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdci.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmcp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsvcn.msky130_fd_pr__pfet_01v8[id] v(vdd) v(xdut.vcn) v(xdut.vcp) v(xdut.bnp) v(xdut.bnn) v(xdut.bpp) v(xdut.bpn)
 .endc
 .end

@@ -39,14 +39,40 @@ def stage():
 
 
 STEP_EDGES = {"+1.0": 1900.5e-9, "-1.0": 2505.5e-9, "+0.7": 3110.5e-9, "-0.7": 3715.5e-9}
+SMALL_EDGE = 4320.5e-9
 FINAL_AT = 495e-9
 FIT_FROM = 0.02
 FIT_TO = 300e-9
+DOUBLET_FIT_TO = 150e-9
+DOUBLET_DELAYS = (1e-9, 2e-9)
+DOUBLET_AGREEMENT = 0.25
+
+
+def output_tau(t, vout, edge, final):
+    """Main loop time constant from a step's tail once the error is below FIT_FROM of the step."""
+    tail = (t >= edge) & (t <= edge + FIT_TO)
+    error = final - vout[tail]
+    start = np.argmax(np.abs(error) < FIT_FROM * abs(final))
+    return measure.fit_exponential(t[tail][start:] - edge, error[start:])
+
+
+def doublet_tau(t, signal, fit_from, tau_hint):
+    """Doublet time constant of one boost loop from the small step, fitted from two starts that must agree."""
+    final = measure.value_at(t, signal, SMALL_EDGE + FINAL_AT)
+    fits = []
+    for delay in DOUBLET_DELAYS:
+        used = (t >= fit_from + delay) & (t <= SMALL_EDGE + DOUBLET_FIT_TO)
+        fits.append(measure.fit_main_and_doublet(t[used] - SMALL_EDGE, signal[used] - final, tau_hint))
+    taus = [fit.tau_doublet for fit in fits]
+    if abs(taus[1] / taus[0] - 1) > DOUBLET_AGREEMENT:
+        raise measure.MeasureError(f"the doublet moves with the window ({1e9 * taus[0]:.3g} ns, {1e9 * taus[1]:.3g} ns)")
+    return taus[0]
 
 
 def settle():
     data = measure.read_wrdata(run_file("settle.txt"))
-    t, outp, outn = measure.require(data, "time", "v(voutp)", "v(voutn)")
+    t, outp, outn, foldp, foldn, bpp, bpn = measure.require(
+        data, "time", "v(voutp)", "v(voutn)", "v(xdut.foldp)", "v(xdut.foldn)", "v(xdut.bpp)", "v(xdut.bpn)")
     vout = outp - outn
 
     finals = {step: measure.value_at(t, vout, edge + FINAL_AT) for step, edge in STEP_EDGES.items()}
@@ -61,38 +87,40 @@ def settle():
     common = (outp + outn) / 2
     print(f"cm_end_v = {measure.value_at(t, common, STEP_EDGES['+1.0'] + 90e-9):.6g}")
 
-    # the fit window starts once slewing is over, taken as the error falling below 2 % of the step;
-    # a second fit from 1 % must find the same doublet, because a term that moves with the window
-    # is the fit's freedom and not a pole-zero pair
-    edge, final = STEP_EDGES["+0.7"], finals["+0.7"]
-    tail = (t >= edge) & (t <= edge + FIT_TO)
-    error = final - vout[tail]
-    fits = []
-    for fraction in (FIT_FROM, FIT_FROM / 2):
-        start = np.argmax(np.abs(error) < fraction * abs(final))
-        try:
-            fits.append(measure.fit_two_exponentials(t[tail][start:] - edge, error[start:]))
-        except measure.MeasureError as refusal:
-            print(f"doublet fit from {fraction:.0%} refused: {refusal}", file=sys.stderr)
-            break
-    else:
-        if abs(fits[1].tau_doublet / fits[0].tau_doublet - 1) <= 0.25:
-            fit = fits[0]
-            print(f"tau_main_ns = {1e9 * fit.tau_main:.6g}")
-            print(f"tau_doublet_ns = {1e9 * fit.tau_doublet:.6g}")
-            print(f"doublet_ratio = {fit.tau_doublet / fit.tau_main:.6g}")
-            return
-        print(f"doublet fit refused: its time constant moves with the window "
-              f"({1e9 * fits[0].tau_doublet:.3g} ns, {1e9 * fits[1].tau_doublet:.3g} ns)", file=sys.stderr)
-
-    # with no doublet resolved, the main time constant comes from the tail as one exponential
-    start = np.argmax(np.abs(error) < FIT_FROM * abs(final))
+    # main loop from the full-scale step
     try:
-        tau = measure.fit_exponential(t[tail][start:] - edge, error[start:])
+        tau_main = output_tau(t, vout, STEP_EDGES["+0.7"], finals["+0.7"])
     except measure.MeasureError as refusal:
-        print(f"single-exponential fit refused: {refusal}", file=sys.stderr)
+        print(f"main time constant refused: {refusal}", file=sys.stderr)
         return
-    print(f"tau_main_ns = {1e9 * tau:.6g}")
+    print(f"tau_main_ns = {1e9 * tau_main:.6g}")
+
+    # The output hardly shows a doublet faster than the main loop, so each boost loop's settling is fitted
+    # on the nets it drives during the small step, which never slews. The fit starts after the peak of the
+    # folding-node difference, where the charge transfer has ended.
+    fold = foldp - foldn
+    head = (t >= SMALL_EDGE) & (t <= SMALL_EDGE + 10e-9)
+    fold_final = measure.value_at(t, fold, SMALL_EDGE + FINAL_AT)
+    fit_from = t[head][np.argmax(np.abs(fold[head] - fold_final))]
+
+    # a loop whose settling stays below the fit floor adds no doublet, but any other refusal voids the figure
+    doublets = {}
+    resolved = True
+    for name, signal in (("boostn", fold), ("boostp", bpp - bpn)):
+        try:
+            doublets[name] = doublet_tau(t, signal, fit_from, tau_main)
+        except measure.BelowFloorError as refusal:
+            print(f"{name} doublet refused: {refusal}", file=sys.stderr)
+            continue
+        except measure.MeasureError as refusal:
+            print(f"{name} doublet refused: {refusal}", file=sys.stderr)
+            resolved = False
+            continue
+        print(f"{name}_doublet_ns = {1e9 * doublets[name]:.6g}")
+    if doublets and resolved:
+        tau_doublet = max(doublets.values())
+        print(f"tau_doublet_ns = {1e9 * tau_doublet:.6g}")
+        print(f"doublet_ratio = {tau_doublet / tau_main:.6g}")
 
 
 def loop_margin(name, first_plot):
@@ -131,28 +159,53 @@ def loops():
     print(f"boostp_ugf_mhz = {boostp_ugf / 1e6:.6g}")
 
 
-# design currents of the probed branches, one per bias line; the output branches are left out because
+# design currents of the probed branches in kirb_bias, one per bias line; the output branches are left out because
 # their current follows the output common mode, which no loop holds while the clocks stand in the sampling state
 BRANCHES = {
     "@m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id]": 10e-6,
     "@m.xdut.xbias.xmbp.msky130_fd_pr__nfet_01v8[id]": 20e-6,
     "@m.xdut.xbias.xdbn.msky130_fd_pr__nfet_01v8[id]": 30e-6,
     "@m.xdut.xbias.xdci.msky130_fd_pr__pfet_01v8[id]": 7.5e-6,
-    "@m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[id]": 200e-6,
     "@m.xdut.xbias.xmcp.msky130_fd_pr__nfet_01v8[id]": 7.5e-6,
     "@m.xdut.xbias.xsvcn.msky130_fd_pr__pfet_01v8[id]": 7.5e-6,
-    "@m.xdut.xota.xboostn.xtail.msky130_fd_pr__pfet_01v8[id]": 18e-6,
-    "@m.xdut.xota.xboostp.xtail.msky130_fd_pr__nfet_01v8[id]": 18e-6,
+}
+
+# Inside kirb_ota only its ports survive extraction, so the core is judged by levels at its ports, each against
+# the bias net that sets it and counted from its own rail. A boost amplifier's common-mode loop brings its
+# outputs to the cascode bias only once its tail and loop currents flow.
+BOOST_LEVELS = {
+    ("v(xdut.bnp)", "v(xdut.bnn)"): ("v(xdut.vcn)", "vss"),
+    ("v(xdut.bpp)", "v(xdut.bpn)"): ("v(xdut.vcp)", "vdd"),
+}
+
+# with the clocks running the common-mode loop is closed, and cmc meets cmref and the folding nodes meet their
+# replica only while the tail, sinks, sources and cascodes carry their design currents
+LOOP_LEVELS = {
+    ("v(xdut.foldp)", "v(xdut.foldn)"): ("v(xdut.xbias.bnx)", "vss"),
+    ("v(xdut.cmc)",): ("v(xdut.cmref)", "vss"),
 }
 
 
-def bias_error_pct(data, times):
+def level_errors(data, levels, times):
+    t, supply = measure.require(data, "time", "v(vdd)")
+    errors = []
+    for nets, (reference, rail) in levels.items():
+        level = sum(measure.require(data, *nets)) / len(nets)
+        target = measure.require(data, reference)[0]
+        for when in times:
+            base = measure.value_at(t, supply, when) if rail == "vdd" else 0.0
+            ratio = (measure.value_at(t, level, when) - base) / (measure.value_at(t, target, when) - base)
+            errors.append(100 * (ratio - 1))
+    return errors
+
+
+def bias_error_pct(data, times, levels):
     t = measure.require(data, "time")[0]
     currents = measure.require(data, *BRANCHES)
     errors = []
     for current, design in zip(currents, BRANCHES.values()):
         errors += [100 * (abs(measure.value_at(t, current, when)) / design - 1) for when in times]
-    return measure.worst(errors)
+    return measure.worst(errors + level_errors(data, levels, times))
 
 
 # end of the amplifying phase, after the supply ramp and after enable returns
@@ -165,12 +218,12 @@ def startup():
     t, outp, outn, vcmo = measure.require(data, "time", "v(voutp)", "v(voutn)", "v(xdut.vcmo)")
     errors = [measure.value_at(t, (outp + outn) / 2 - vcmo, when) for when in STARTUP_READ]
     print(f"cm_error_mv = {1e3 * abs(measure.worst(errors)):.6g}")
-    print(f"bias_error_pct = {abs(bias_error_pct(data, STARTUP_READ)):.6g}")
+    print(f"bias_error_pct = {abs(bias_error_pct(data, STARTUP_READ, BOOST_LEVELS | LOOP_LEVELS)):.6g}")
 
 
 def biasramp():
     data = measure.read_wrdata(run_file("biasramp.txt"))
-    print(f"bias_error_pct = {abs(bias_error_pct(data, BIASRAMP_READ)):.6g}")
+    print(f"bias_error_pct = {abs(bias_error_pct(data, BIASRAMP_READ, BOOST_LEVELS)):.6g}")
 
 
 if __name__ == "__main__":

@@ -27,8 +27,8 @@ xdut vinp vinn voutp voutn iref clk1 clk2 en trim4 trim3 trim2 trim1 trim0 vdd 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(voutp) v(voutn) v(xdut.vcmo) @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmbp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdbn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdci.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmcp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsvcn.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xboostn.xtail.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xboostp.xtail.msky130_fd_pr__nfet_01v8[id]
+save v(voutp) v(voutn) v(xdut.vcmo) @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmbp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdbn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdci.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmcp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsvcn.msky130_fd_pr__pfet_01v8[id] v(vdd) v(xdut.vcn) v(xdut.vcp) v(xdut.bnp) v(xdut.bnn) v(xdut.bpp) v(xdut.bpn) v(xdut.foldp) v(xdut.foldn) v(xdut.xbias.bnx) v(xdut.cmc) v(xdut.cmref)
 tran 0.1n 10u 0 1n
-wrdata startup.txt v(voutp) v(voutn) v(xdut.vcmo) @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmbp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdbn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdci.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xtail1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmcp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsvcn.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xboostn.xtail.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xboostp.xtail.msky130_fd_pr__nfet_01v8[id]
+wrdata startup.txt v(voutp) v(voutn) v(xdut.vcmo) @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmbp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdbn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdci.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmcp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsvcn.msky130_fd_pr__pfet_01v8[id] v(vdd) v(xdut.vcn) v(xdut.vcp) v(xdut.bnp) v(xdut.bnn) v(xdut.bpp) v(xdut.bpn) v(xdut.foldp) v(xdut.foldn) v(xdut.xbias.bnx) v(xdut.cmc) v(xdut.cmref)
 .endc
 .end

@@ -12,6 +12,10 @@ class MeasureError(ValueError):
     pass
 
 
+class BelowFloorError(MeasureError):
+    pass
+
+
 def _finite_array(values, name, dtype=float):
     try:
         array = np.asarray(values, dtype=dtype)
@@ -277,6 +281,122 @@ def fit_two_exponentials(t, err, floor_fraction=1e-4):
                              float(amplitudes[main]), float(amplitudes[doublet]))
 
 
+
+class DoubletFit(NamedTuple):
+    tau_main: float
+    tau_doublet: float
+    a_main: float
+    a_doublet: float
+    ring_hz: float
+
+    @property
+    def doublet_ratio(self):
+        return self.tau_doublet / self.tau_main
+
+
+def _doublet_basis(t, tau_main, tau_doublet, turns):
+    # sin(wt)/w keeps the basis well conditioned down to w = 0
+    envelope = np.exp(-t / tau_doublet)
+    x = t / tau_doublet
+    ringing = x * np.sinc(turns * x / np.pi)
+    return np.stack([np.exp(-t / tau_main), envelope * np.cos(turns * x), envelope * ringing], axis=1)
+
+
+def fit_main_and_doublet(t, err, tau_hint, floor_fraction=1e-4, hint_tolerance=0.1):
+    """Fit err(t) = a exp(-t/tau_main) + exp(-t/tau_doublet) (b cos wt + c sin(wt) / w).
+
+    With w = 0 and c = 0 this is the sum of two exponentials. A boost loop with
+    less than about 76 degrees of margin has complex closed-loop poles, and w
+    lets its doublet ring; tau_doublet is the envelope's time constant either
+    way. tau_hint is the main loop's time constant from the output, which tells
+    the main term from the doublet whatever their amplitudes. Time is taken
+    from the first sample.
+    """
+    t = _finite_array(t, "t")
+    err = _finite_array(err, "err")
+    _same_length(t=t, err=err)
+    if len(t) < 8:
+        raise MeasureError(f"the tail has {len(t)} points, at least 8 are needed")
+    _increasing(t, "t")
+    tau_hint = _finite_number(tau_hint, "tau_hint")
+    if tau_hint <= 0:
+        raise MeasureError(f"tau_hint must be positive, got {tau_hint}")
+
+    t = t - t[0]
+    span = t[-1]
+    peak = float(np.max(np.abs(err)))
+    if peak == 0:
+        raise MeasureError("the tail is identically zero")
+    tenth = max(2, len(t) // 10)
+    if np.mean(np.abs(err[-tenth:])) > 0.5 * np.mean(np.abs(err[:tenth])):
+        raise MeasureError("the tail is not decaying (last tenth is not below half the first)")
+
+    # weight by the envelope still to come, so a ringing tail's zero crossings do not dominate
+    envelope = np.maximum.accumulate(np.abs(err)[::-1])[::-1]
+    weight = 1.0 / (envelope + floor_fraction * peak)
+
+    def solve(x):
+        basis = _doublet_basis(t, math.exp(x[0]), math.exp(x[1]), x[2])
+        amplitudes, *_ = np.linalg.lstsq(basis * weight[:, None], err * weight, rcond=None)
+        return amplitudes, basis @ amplitudes
+
+    def residual(x):
+        return (solve(x)[1] - err) * weight
+
+    # the main term is held near the output's time constant, so it cannot stand in for the doublet
+    spread = math.log(1 + 2 * hint_tolerance)
+    lower = [math.log(tau_hint) - spread, math.log(span / 5000), 0.0]
+    upper = [math.log(tau_hint) + spread, math.log(10 * span), 20.0]
+    mains = np.linspace(lower[0], upper[0], 5)[1:-1]
+    doublets = np.linspace(math.log(span / 2000), math.log(3 * span), 40)
+    starts = [np.array([main, doublet, turns]) for main in mains for doublet in doublets
+              for turns in (0.0, 0.5, 1.5, 4.0)]
+    costs = [float(np.sum(residual(x) ** 2)) for x in starts]
+    result = None
+    for index in np.argsort(costs)[:6]:
+        trial = least_squares(residual, starts[index], bounds=(lower, upper),
+                              xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=500)
+        if trial.success and (result is None or trial.cost < result.cost):
+            result = trial
+    if result is None:
+        raise MeasureError("main-and-doublet fit did not converge from any starting point")
+    x = result.x
+    (a_main, b, c), model = solve(x)
+    tau_main, tau_doublet, turns = math.exp(x[0]), math.exp(x[1]), float(x[2])
+
+    if x[0] < lower[0] + 1e-6 or x[0] > upper[0] - 1e-6:
+        raise MeasureError(f"the main term's time constant ran to the edge of its range around the output's "
+                           f"{tau_hint:.3g} s")
+    if x[1] < lower[1] + 1e-6 or x[1] > upper[1] - 1e-6:
+        raise MeasureError(f"the doublet's time constant ran to the edge of the search range: {tau_doublet:.3g} s")
+    if turns > upper[2] - 1e-6:
+        raise MeasureError(f"the doublet rings faster than its envelope allows ({turns:.3g} rad per time constant)")
+    if max(abs(a_main), abs(b), abs(c)) > 10 * peak:
+        raise MeasureError(f"the terms cancel (amplitudes {a_main:.3g}, {b:.3g}, {c:.3g}), the fit is ill-conditioned")
+    misfit = float(np.sqrt(np.mean(((model - err) * weight) ** 2)))
+    if misfit > 0.05:
+        raise MeasureError(f"a main term and a doublet do not describe the tail (rms relative misfit {misfit:.3f})")
+
+    # two real terms are interchangeable, and the one nearer the output's time constant is the main loop
+    a_doublet = float(np.max(np.abs(model - a_main * np.exp(-t / tau_main))))
+    a_doublet = math.copysign(a_doublet, b)
+    if turns < 1e-3 and abs(c) < 1e-3 * abs(b):
+        turns, a_doublet = 0.0, b
+        if abs(math.log(tau_doublet / tau_hint)) < abs(math.log(tau_main / tau_hint)):
+            tau_main, tau_doublet, a_main, a_doublet = tau_doublet, tau_main, a_doublet, a_main
+        if abs(tau_doublet / tau_main - 1) < 0.02:
+            raise MeasureError(f"the two time constants coincide ({tau_main:.3g}, {tau_doublet:.3g}), "
+                               "the terms cannot be separated")
+    if abs(math.log(tau_main / tau_hint)) > math.log(1 + hint_tolerance):
+        raise MeasureError(f"the main term's time constant {tau_main:.3g} s is not the output's {tau_hint:.3g} s")
+    for name, amplitude in (("main term", a_main), ("doublet", a_doublet)):
+        if abs(amplitude) < 3 * floor_fraction * peak:
+            raise BelowFloorError(f"the {name} ({amplitude:.3g}) stays below the fit floor of "
+                               f"{3 * floor_fraction * peak:.3g}")
+    return DoubletFit(tau_main, tau_doublet, float(a_main), float(a_doublet),
+                      turns / (2 * math.pi * tau_doublet))
+
+
 def fit_exponential(t, err, floor_fraction=1e-4):
     """Time constant of a tail that is one exponential, from a straight line through log |err|.
 
@@ -349,6 +469,12 @@ def phase_margin(f, T):
     log_f = np.log(f)
     log_magnitude = np.log(np.abs(T))
     phase = np.degrees(np.unwrap(np.angle(T)))
+
+    # a pole or zero in the right half plane a few hertz up turns the phase by 180 degrees long before
+    # the crossover, so the phase is referred to the last point with |T| of 10 or more, in (-360, 0]
+    reference = np.nonzero(log_magnitude >= math.log(10))[0]
+    if len(reference):
+        phase = phase - 360.0 * math.ceil(phase[reference[-1]] / 360.0)
 
     crossings = np.nonzero(np.sign(log_magnitude[:-1]) != np.sign(log_magnitude[1:]))[0]
     if len(crossings) == 0:

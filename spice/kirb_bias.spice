@@ -41,9 +41,9 @@ xcvbn vbn vcp svbn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.5
 xscmr scmr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30 ua, 1 ua/um as the vbp replica
 xccmr cmref vcp scmr vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, 1.5 ua/um as the pmos cascodes
 
-* vcn: replica of a folding node at 0.22 v under an nmos cascode
+* vcn: replica of a folding node at 0.26 v under an nmos cascode
 xdcn vcn vcn rcn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.75 ua/um as the cascodes
-xrcn rcn vss vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=25.4 $ 26.8 kohm, folding nodes at 0.23 v
+xrcn rcn vss vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=32 $ 33.8 kohm, folding nodes at 0.26 to 0.27 v, which keeps the sinks clear of triode, where their noise rises
 xcnoff vcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascodes off when disabled
 
 * vbn: low-voltage cascode diode

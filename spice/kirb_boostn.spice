@@ -3,7 +3,7 @@
 * tail, 18 ua
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 1 ua/um as the vbp replica
 
-* pfet pair, inputs near 0.22 v
+* pfet pair, inputs near 0.26 v
 xpairp foldn inp tail tail sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.38 ua/um for gm/id, the pair and the sinks set the folding nodes' noise
 xpairn foldp inn tail tail sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as p side
 
@@ -35,13 +35,4 @@ xdiodey cmy cmy vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58
 * slows the boost loop to about 100 mhz, which buys phase margin and narrows the band in which its noise reaches the folding nodes
 xcompp outp vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 ff
 xcompn outn vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 ff
-
-* wiring
-cw_tail tail vss 3f
-cw_foldp foldp vss 3f
-cw_foldn foldn vss 3f
-cw_upp upp vss 2f
-cw_upn upn vss 2f
-cw_cmy cmy vss 3f
-cw_cmx cmx vss 2f
 .ends kirb_boostn

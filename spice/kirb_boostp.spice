@@ -35,13 +35,4 @@ xdiodey cmy cmy vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * slows the boost loop below 200 mhz for phase margin against the upper folding node's pole
 xcompp outp vss sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47 $ 150 ff
 xcompn outn vss sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47 $ 150 ff
-
-* wiring
-cw_tail tail vss 3f
-cw_upp upp vss 3f
-cw_upn upn vss 3f
-cw_dnp dnp vss 2f
-cw_dnn dnn vss 2f
-cw_cmy cmy vss 3f
-cw_cmx cmx vss 2f
 .ends kirb_boostp

@@ -56,17 +56,4 @@ xcloadn4 outn vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf
 * gain boosting, each amplifier inverts from the cascode's source to its gate
 xboostn foldn foldp bnp bnn vbn vbp vcn vcp vdd vss kirb_boostn
 xboostp upn upp bpp bpn vbn vbp vcn vcp vdd vss kirb_boostp
-
-* wiring
-cw_tail tail vss 20f
-cw_foldp foldp vss 20f
-cw_foldn foldn vss 20f
-cw_upp upp vss 15f
-cw_upn upn vss 15f
-cw_outp outp vss 25f
-cw_outn outn vss 25f
-cw_gnp gnp vss 5f
-cw_gnn gnn vss 5f
-cw_gpp gpp vss 5f
-cw_gpn gpn vss 5f
 .ends kirb_ota

@@ -9,6 +9,7 @@ from kirb.measure import (
     check_p2_input,
     check_p2_operating_point,
     fit_exponential,
+    fit_main_and_doublet,
     fit_two_exponentials,
     input_noise_uv,
     input_offset_mv,
@@ -281,6 +282,66 @@ def test_single_exponential_rejects_garbled():
         fit_exponential(np.linspace(0, 100e-9, 300), np.full(300, np.nan))
 
 
+# main term and doublet, as fitted on the folding nodes
+
+DOUBLET_T = np.linspace(0, 150e-9, 1500)
+
+
+@pytest.mark.parametrize("tau_doublet, relative", [
+    (1.6e-9, 1e-3),
+    (1.6e-9, 0.3),
+    (16e-9, 1e-3),
+    (16e-9, 0.3),
+])
+def test_doublet_recovered(tau_doublet, relative):
+    err = tail(DOUBLET_T, 8e-9, tau_doublet, -2e-3, -2e-3 * relative)
+    fit = fit_main_and_doublet(DOUBLET_T + 3e-9, err, 8.3e-9)
+    assert fit.tau_main == pytest.approx(8e-9, rel=0.05)
+    assert fit.tau_doublet == pytest.approx(tau_doublet, rel=0.05)
+    assert fit.doublet_ratio == pytest.approx(tau_doublet / 8e-9, rel=0.05)
+    assert fit.a_doublet == pytest.approx(-2e-3 * relative, rel=0.05)
+    assert fit.ring_hz == 0
+
+
+def test_doublet_larger_than_main_term():
+    err = tail(DOUBLET_T, 8e-9, 1.6e-9, -2e-3, 1e-2)
+    fit = fit_main_and_doublet(DOUBLET_T, err, 7.6e-9)
+    assert fit.tau_main == pytest.approx(8e-9, rel=1e-3)
+    assert fit.tau_doublet == pytest.approx(1.6e-9, rel=1e-3)
+    assert fit.a_main == pytest.approx(-2e-3, rel=1e-3)
+
+
+def test_ringing_doublet():
+    ring = 105e6
+    err = -2e-3 * np.exp(-DOUBLET_T / 8e-9) + 1e-2 * np.exp(-DOUBLET_T / 1.6e-9) * np.cos(2 * np.pi * ring * DOUBLET_T)
+    fit = fit_main_and_doublet(DOUBLET_T, err, 8.3e-9)
+    assert fit.tau_main == pytest.approx(8e-9, rel=1e-3)
+    assert fit.tau_doublet == pytest.approx(1.6e-9, rel=1e-3)
+    assert fit.ring_hz == pytest.approx(ring, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau_doublet", [1.6e-9, 12.8e-9, 16e-9])
+def test_doublet_below_floor_refused(tau_doublet):
+    err = tail(DOUBLET_T, 8e-9, tau_doublet, -2e-3, -2e-8)
+    with pytest.raises(MeasureError, match="fit floor"):
+        fit_main_and_doublet(DOUBLET_T, err, 8e-9)
+
+
+def test_doublet_main_term_must_match_output():
+    err = tail(DOUBLET_T, 8e-9, 1.6e-9, -2e-3, 1e-2)
+    with pytest.raises(MeasureError, match="output's"):
+        fit_main_and_doublet(DOUBLET_T, err, 12e-9)
+
+
+@pytest.mark.parametrize("err, message", [
+    (np.zeros(1500), "zero"),
+    (0.5 * np.ones(1500), "not decaying"),
+])
+def test_doublet_fit_rejects(err, message):
+    with pytest.raises(MeasureError, match=message):
+        fit_main_and_doublet(DOUBLET_T, err, 8e-9)
+
+
 # loop gain and phase margin
 
 def loop_runs(cases, mode):
@@ -374,6 +435,27 @@ def test_phase_margin_takes_the_worst_crossing():
     single_pm, _ = phase_margin(f, 20 / (1 + 1j * f / 1e5))
     assert ugf_hz > 1e7
     assert pm_deg < single_pm
+
+
+def test_phase_margin_with_a_slow_right_half_plane_pole():
+    f = np.geomspace(1, 1e10, 2001)
+
+    def stable(x):
+        return 3e3 / ((1 + 1j * x / 1e4) * (1 + 1j * x / 40e6))
+
+    # the low-frequency phase turns by a full +360 degrees before the usual roll-off
+    turned = stable(f) * ((1 + 1j * f / 5) / (1 - 1j * f / 5)) ** 2
+    expected, expected_ugf = phase_margin(f, stable(f))
+    pm_deg, ugf_hz = phase_margin(f, turned)
+    assert pm_deg == pytest.approx(expected, abs=0.05)
+    assert ugf_hz == pytest.approx(expected_ugf, rel=1e-3)
+
+    flipped = stable(f) * (1 + 1j * f / 5) / (1 - 1j * f / 5)
+    assert phase_margin(f, flipped)[0] < 0
+
+    lagging = stable(f) * np.exp(-2j * np.pi * f * 10e-9)
+    lag_pm, _ = phase_margin(f, lagging)
+    assert lag_pm < expected - 20
 
 
 def test_phase_margin_rejects():
