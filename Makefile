@@ -1,10 +1,9 @@
 CONFIG := signoff/kirb.toml
 CORNER ?= tt
 
-.PHONY: all sim test signoff ramp20 gamma clean layout layout-png
+.PHONY: all sim test signoff ramp20 gamma crossings clean layout extract layout-png
 
-all: layout
-	mkdir -p build
+all: extract
 
 sim: all
 	signoff sim $(CONFIG) stage --corner $(CORNER)
@@ -28,8 +27,25 @@ layout:
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/kirb_ota.tcl < /dev/null > magic.log 2>&1
 	test -s build/gds/kirb_ota.gds || { tail -20 build/magic/magic.log; exit 1; }
 
+# Magic's netlist with the fingers of each transistor joined, which simulates three times faster
+extract: layout
+	signoff extract signoff/kirb_ota.toml kirb_ota
+	mkdir -p build/pex
+	python3 -m kirb.netlist build/extracted/kirb_ota.spice build/pex/kirb_ota.spice
+
 layout-png: layout
 	$(PYTHON_EXE) doc/layout.py build/gds/kirb_ota.gds doc/kirb_ota_layout.png
+
+# each block's shortest testbench once at the crossings of supply, temperature and passives
+CROSSINGS := ss_hot:85 ff_cold:-20 ff_hot_low_supply:85 ff_passives_high:85 ss_passives_low:-20
+CROSSING_BENCHES := stage settle gain loops noise biasramp offset
+
+crossings: all
+	status=0; for crossing in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 2 -j 4 \
+			--corner $${crossing%%:*} --at temp=$${crossing##*:} --out build/crossings/$${crossing%%:*} \
+			> build/crossings-$${crossing%%:*}.log 2>&1 || { echo "crossings: $${crossing%%:*} missed a row"; status=1; }; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,6 +1,10 @@
 * shorted input, clocks running; trim sources are altered by the offset command
 .param incm=0.9
 
+* gear, because trapezoidal integration at this tolerance read the output up to 20 uV off a tenfold tighter reltol
+.option method=gear
+.save v(voutp) v(voutn) v(xdut.vcmo)
+
 vdd vdd 0 {vdd}
 iref vref iref 10u
 vref vref 0 {vdd}

@@ -1,4 +1,5 @@
 import os
+import statistics
 import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -9,10 +10,27 @@ from kirb.session import Session
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-PERIODS = 4
 PERIOD = 200e-9
-SAMPLE_AT = (PERIODS - 1) * PERIOD + 195e-9
+READ_AT = 195e-9
 PROBE_CODE = 15
+
+# periods before each reading
+START_PERIODS = 12
+PROBE_PERIODS = 6
+CODE_PERIODS = 7
+CHECK_PERIODS = 4
+
+# a reading is the median over the last p2 ends, because the solver leaves single-period errors
+# of up to 30 uV at the output
+READ_PERIODS = 3
+
+# a reading is refused while the common mode still recovers, with this limit well above the 0.3 mV
+# jitter between periods
+CM_DRIFT_V = 1e-3
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def write_deck(folder):
@@ -33,45 +51,101 @@ class Bench:
         self.spice.command("set num_threads=1")
         self.spice.load(deck)
 
-    def condition(self, vdd, temp):
-        self.vdd = vdd
+    def start(self, vdd, temp, periods):
+        """Prepare a new transient of the given length at this supply and temperature."""
+        self.spice.command("delete all")
+        self.spice.command("destroy all")
         self.spice.command(f"alterparam vdd={vdd}")
         self.spice.command("reset")
         self.spice.command(f"option temp={temp}")
+        self.vdd = vdd
+        self.periods = periods
+        self.elapsed = 0
+        self.code = None
 
-    def reading(self, code):
+    def apply(self, code):
         word = trim.encode(code)
         for bit in range(5):
             level = self.vdd if (word >> bit) & 1 else 0.0
             self.spice.command(f"alter vt{bit} dc={level}")
-        self.spice.command(f"tran 0.1n {PERIODS * PERIOD} 0 0.5n")
+        self.code = code
+
+    def advance(self, code, periods):
+        """Hold the code for the given periods, then read the differential output over the last p2 phases."""
+        if self.elapsed + periods > self.periods:
+            raise BenchError(f"{self.elapsed} + {periods} periods exceed the transient's {self.periods}")
+        if code != self.code:
+            self.apply(code)
+
+        end = self.elapsed + periods
+        if end < self.periods:
+            self.spice.command(f"stop when time = {end * PERIOD:.6e}")
+        if self.elapsed == 0:
+            self.spice.command(f"tran 0.1n {self.periods * PERIOD:.6e} 0 1n")
+        else:
+            self.spice.command("resume")
+        self.elapsed = end
+
         t = self.spice.vector("time")
-        vod = self.spice.vector("v(voutp)") - self.spice.vector("v(voutn)")
-        return measure.value_at(t, vod, SAMPLE_AT)
+        if abs(t[-1] - end * PERIOD) > 1e-12:
+            raise BenchError(f"transient ended at {t[-1]:.6e} s, expected {end * PERIOD:.6e} s")
+        return self.reading(t)
+
+    def reading(self, t):
+        vop = self.spice.vector("v(voutp)")
+        von = self.spice.vector("v(voutn)")
+        vcmo = self.spice.vector("v(xdut.vcmo)")
+
+        differential = []
+        errors = []
+        for period in range(self.elapsed - READ_PERIODS + 1, self.elapsed + 1):
+            when = (period - 1) * PERIOD + READ_AT
+            levels = [measure.value_at(t, v, when) for v in (vop, von, vcmo)]
+            errors.append(measure.check_p2_operating_point(*levels, self.vdd))
+            differential.append(levels[0] - levels[1])
+
+        drift = errors[-1] - errors[-2]
+        if abs(drift) > CM_DRIFT_V:
+            raise BenchError(f"output common mode moved {drift * 1e3:+.2f} mV in the period before the "
+                             f"reading at code {self.code} (limit {CM_DRIFT_V * 1e3:.1f} mV)")
+        return statistics.median(differential)
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
     bench = Bench(write_deck(folder))
 
     readings = {}
 
     def read_output(code):
-        readings[code] = bench.reading(code)
+        periods = PROBE_PERIODS if readings else START_PERIODS
+        readings[code] = bench.advance(code, periods)
         return f"{readings[code]:.9e}"
 
-    bench.condition(TRIM_VDD, TRIM_TEMP)
+    bench.start(TRIM_VDD, TRIM_TEMP, START_PERIODS + PROBE_PERIODS + CODE_PERIODS + CHECK_PERIODS)
     code = trim.trim(read_output, probe_code=PROBE_CODE)
+    step = trim.dac_step(readings[0], readings[PROBE_CODE], PROBE_CODE)
     untrimmed = readings[0]
-    trimmed = bench.reading(code)
+    trimmed = bench.advance(code, CODE_PERIODS)
+    agreement = [bench.advance(code, CHECK_PERIODS) - trimmed]
 
-    bench.condition(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    corner = bench.reading(code)
+    # the corner's own supply and temperature need a new transient, the trim's reuse the last one
+    if (vdd, temp) == (TRIM_VDD, TRIM_TEMP):
+        corner = trimmed
+    else:
+        bench.start(vdd, temp, START_PERIODS + CHECK_PERIODS)
+        corner = bench.advance(code, START_PERIODS)
+        agreement.append(bench.advance(code, CHECK_PERIODS) - corner)
 
     print(f"untrimmed_mv = {abs(measure.input_offset_mv(untrimmed)):.6g}")
     print(f"trimmed_mv = {abs(measure.input_offset_mv(trimmed)):.6g}")
     print(f"corner_mv = {abs(measure.input_offset_mv(corner)):.6g}")
     print(f"code = {code}")
+    print(f"dac_step_mv = {measure.input_offset_mv(step):.6g}")
+    print(f"dac_span_mv = {measure.input_offset_mv(step * trim.CODE_LIMIT):.6g}")
+    print(f"settle_check_uv = {max(abs(measure.input_offset_mv(difference)) for difference in agreement) * 1e3:.4g}")
 
 
 if __name__ == "__main__":

@@ -40,9 +40,13 @@ def stage():
 
 STEP_EDGES = {"+1.0": 1900.5e-9, "-1.0": 2505.5e-9, "+0.7": 3110.5e-9, "-0.7": 3715.5e-9}
 SMALL_EDGE = 4320.5e-9
+SMALL_NEGATIVE_EDGE = 4925.5e-9
 FINAL_AT = 495e-9
 FIT_FROM = 0.02
 FIT_TO = 300e-9
+# The drawn core leaves a trace of the common-mode loops of up to a few 1e-4 of the step on the
+# output difference, so the main term is fitted only down to 1e-3 of it.
+MAIN_FLOOR = 1e-3
 DOUBLET_FIT_TO = 150e-9
 DOUBLET_DELAYS = (1e-9, 2e-9)
 DOUBLET_AGREEMENT = 0.25
@@ -53,26 +57,40 @@ def output_tau(t, vout, edge, final):
     tail = (t >= edge) & (t <= edge + FIT_TO)
     error = final - vout[tail]
     start = np.argmax(np.abs(error) < FIT_FROM * abs(final))
-    return measure.fit_exponential(t[tail][start:] - edge, error[start:])
+    return measure.fit_exponential(t[tail][start:] - edge, error[start:], MAIN_FLOOR)
 
 
-def doublet_tau(t, signal, fit_from, tau_hint):
-    """Doublet time constant of one boost loop from the small step, fitted from two starts that must agree."""
+def odd_part(t, *signals):
+    """Half the difference of each signal's responses to the +12.5 mV and -12.5 mV steps, on the first one's times.
+
+    The drawn core turns the common-mode disturbance of every phase change into a slow trace on the
+    difference signals, which is the same for both steps and cancels here.
+    """
+    window = (t >= SMALL_EDGE) & (t <= SMALL_EDGE + FINAL_AT + 2e-9)
+    shifted = t[window] - SMALL_EDGE + SMALL_NEGATIVE_EDGE
+    if shifted[-1] > t[-1]:
+        raise measure.MeasureError("the run ends before the -12.5 mV step has settled")
+    return (t[window],) + tuple(0.5 * (signal[window] - np.interp(shifted, t, signal)) for signal in signals)
+
+
+def doublet_fit(t, signal, fit_from, tau_hint, other=None):
+    """One boost loop's doublet fit on the small step. Two starts must agree, and the first one's fit is returned."""
     final = measure.value_at(t, signal, SMALL_EDGE + FINAL_AT)
     fits = []
     for delay in DOUBLET_DELAYS:
         used = (t >= fit_from + delay) & (t <= SMALL_EDGE + DOUBLET_FIT_TO)
-        fits.append(measure.fit_main_and_doublet(t[used] - SMALL_EDGE, signal[used] - final, tau_hint))
+        fits.append(measure.fit_main_and_doublet(t[used] - SMALL_EDGE, signal[used] - final, tau_hint,
+                                                 slow=True, other=other))
     taus = [fit.tau_doublet for fit in fits]
     if abs(taus[1] / taus[0] - 1) > DOUBLET_AGREEMENT:
         raise measure.MeasureError(f"the doublet moves with the window ({1e9 * taus[0]:.3g} ns, {1e9 * taus[1]:.3g} ns)")
-    return taus[0]
+    return fits[0]
 
 
 def settle():
     data = measure.read_wrdata(run_file("settle.txt"))
-    t, outp, outn, foldp, foldn, bpp, bpn = measure.require(
-        data, "time", "v(voutp)", "v(voutn)", "v(xdut.foldp)", "v(xdut.foldn)", "v(xdut.bpp)", "v(xdut.bpn)")
+    t, outp, outn, foldp, foldn, upp, upn = measure.require(
+        data, "time", "v(voutp)", "v(voutn)", "v(xdut.foldp)", "v(xdut.foldn)", "v(xdut.xota.upp)", "v(xdut.xota.upn)")
     vout = outp - outn
 
     finals = {step: measure.value_at(t, vout, edge + FINAL_AT) for step, edge in STEP_EDGES.items()}
@@ -96,19 +114,24 @@ def settle():
     print(f"tau_main_ns = {1e9 * tau_main:.6g}")
 
     # The output hardly shows a doublet faster than the main loop, so each boost loop's settling is fitted
-    # on the nets it drives during the small step, which never slews. The fit starts after the peak of the
-    # folding-node difference, where the charge transfer has ended.
-    fold = foldp - foldn
+    # on the nets it holds during the small step, which never slews: boostn on the folding nodes, boostp on
+    # the upper folding nodes. The fit starts after the peak of the folding-node difference, where the
+    # charge transfer has ended.
+    t, fold, upper = odd_part(t, foldp - foldn, upp - upn)
     head = (t >= SMALL_EDGE) & (t <= SMALL_EDGE + 10e-9)
     fold_final = measure.value_at(t, fold, SMALL_EDGE + FINAL_AT)
     fit_from = t[head][np.argmax(np.abs(fold[head] - fold_final))]
 
-    # a loop whose settling stays below the fit floor adds no doublet, but any other refusal voids the figure
+    # What remains of the common-mode loops' trace after the two steps are combined is fitted as a slow term.
+    # boostn's ringing doublet reaches the upper folding nodes through the outputs, at nearly the time
+    # constant of boostp's own, so the boostp fit holds it at boostn's time constant and ringing.
+    # A loop whose settling stays below the fit floor adds no doublet, but any other refusal voids the figure.
     doublets = {}
     resolved = True
-    for name, signal in (("boostn", fold), ("boostp", bpp - bpn)):
+    boostn = None
+    for name, signal in (("boostn", fold), ("boostp", upper)):
         try:
-            doublets[name] = doublet_tau(t, signal, fit_from, tau_main)
+            fit = doublet_fit(t, signal, fit_from, tau_main, boostn)
         except measure.BelowFloorError as refusal:
             print(f"{name} doublet refused: {refusal}", file=sys.stderr)
             continue
@@ -116,6 +139,9 @@ def settle():
             print(f"{name} doublet refused: {refusal}", file=sys.stderr)
             resolved = False
             continue
+        if name == "boostn":
+            boostn = fit
+        doublets[name] = fit.tau_doublet
         print(f"{name}_doublet_ns = {1e9 * doublets[name]:.6g}")
     if doublets and resolved:
         tau_doublet = max(doublets.values())

@@ -288,21 +288,42 @@ class DoubletFit(NamedTuple):
     a_main: float
     a_doublet: float
     ring_hz: float
+    tau_slow: float = math.inf
+    a_slow: float = 0.0
+    a_other: float = 0.0
 
     @property
     def doublet_ratio(self):
         return self.tau_doublet / self.tau_main
 
 
-def _doublet_basis(t, tau_main, tau_doublet, turns):
+def _mode_columns(t, tau, ring_hz):
+    envelope = np.exp(-t / tau)
+    if ring_hz == 0:
+        return [envelope]
+    omega = 2 * math.pi * ring_hz
+    return [envelope * np.cos(omega * t), envelope * np.sin(omega * t)]
+
+
+def _doublet_basis(t, tau_main, tau_doublet, turns, slow_rate=None, other=None):
     # sin(wt)/w keeps the basis well conditioned down to w = 0
     envelope = np.exp(-t / tau_doublet)
     x = t / tau_doublet
     ringing = x * np.sinc(turns * x / np.pi)
-    return np.stack([np.exp(-t / tau_main), envelope * np.cos(turns * x), envelope * ringing], axis=1)
+    columns = [np.exp(-t / tau_main), envelope * np.cos(turns * x), envelope * ringing]
+    if slow_rate is not None:
+        columns.append(np.exp(-t * slow_rate))
+    if other is not None:
+        columns += _mode_columns(t, *other)
+    return np.stack(columns, axis=1)
 
 
-def fit_main_and_doublet(t, err, tau_hint, floor_fraction=1e-4, hint_tolerance=0.1):
+SLOW_FROM = 3.0
+SLOW_SHARE = 1e-3
+OTHER_APART = 0.1
+
+
+def fit_main_and_doublet(t, err, tau_hint, floor_fraction=1e-4, hint_tolerance=0.1, slow=False, other=None):
     """Fit err(t) = a exp(-t/tau_main) + exp(-t/tau_doublet) (b cos wt + c sin(wt) / w).
 
     With w = 0 and c = 0 this is the sum of two exponentials. A boost loop with
@@ -311,6 +332,16 @@ def fit_main_and_doublet(t, err, tau_hint, floor_fraction=1e-4, hint_tolerance=0
     way. tau_hint is the main loop's time constant from the output, which tells
     the main term from the doublet whatever their amplitudes. Time is taken
     from the first sample.
+
+    With slow set, a third term d exp(-t/tau_slow) with tau_slow at least
+    SLOW_FROM times tau_hint is fitted as well, for a difference signal that
+    carries a trace of a slower common-mode loop. Above the fit floor it must
+    stay below SLOW_SHARE of the main term, or it could be a slow doublet.
+
+    other is the DoubletFit of another loop whose doublet also reaches these
+    nets. Its mode is fitted with its time constant and ringing held and with
+    free amplitude and phase, and this loop's doublet must keep its own pole,
+    at least OTHER_APART of the other's pole magnitude away from it.
     """
     t = _finite_array(t, "t")
     err = _finite_array(err, "err")
@@ -321,6 +352,12 @@ def fit_main_and_doublet(t, err, tau_hint, floor_fraction=1e-4, hint_tolerance=0
     tau_hint = _finite_number(tau_hint, "tau_hint")
     if tau_hint <= 0:
         raise MeasureError(f"tau_hint must be positive, got {tau_hint}")
+    if other is not None:
+        tau_other = _finite_number(other.tau_doublet, "the other doublet's time constant")
+        ring_other = _finite_number(other.ring_hz, "the other doublet's ringing")
+        if tau_other <= 0 or ring_other < 0:
+            raise MeasureError(f"the other doublet ({tau_other:.3g} s, {ring_other:.3g} Hz) is not a decaying mode")
+        other = (tau_other, ring_other)
 
     t = t - t[0]
     span = t[-1]
@@ -330,55 +367,83 @@ def fit_main_and_doublet(t, err, tau_hint, floor_fraction=1e-4, hint_tolerance=0
     tenth = max(2, len(t) // 10)
     if np.mean(np.abs(err[-tenth:])) > 0.5 * np.mean(np.abs(err[:tenth])):
         raise MeasureError("the tail is not decaying (last tenth is not below half the first)")
+    if slow and SLOW_FROM * tau_hint >= span:
+        raise MeasureError(f"the tail ({span:.3g} s) is too short for a term slower than {SLOW_FROM * tau_hint:.3g} s")
 
     # weight by the envelope still to come, so a ringing tail's zero crossings do not dominate
     envelope = np.maximum.accumulate(np.abs(err)[::-1])[::-1]
     weight = 1.0 / (envelope + floor_fraction * peak)
 
+    # The ringing is fitted by its square and the slow term by its rate. The model is even in the ringing and
+    # flat in log tau_slow far out, and both would leave the solver creeping towards 0 without converging.
     def solve(x):
-        basis = _doublet_basis(t, math.exp(x[0]), math.exp(x[1]), x[2])
+        slow_rate = x[3] / tau_hint if slow else None
+        basis = _doublet_basis(t, math.exp(x[0]), math.exp(x[1]), math.sqrt(x[2]), slow_rate, other)
         amplitudes, *_ = np.linalg.lstsq(basis * weight[:, None], err * weight, rcond=None)
-        return amplitudes, basis @ amplitudes
+        return amplitudes, basis
 
     def residual(x):
-        return (solve(x)[1] - err) * weight
+        amplitudes, basis = solve(x)
+        return (basis @ amplitudes - err) * weight
 
     # the main term is held near the output's time constant, so it cannot stand in for the doublet
     spread = math.log(1 + 2 * hint_tolerance)
     lower = [math.log(tau_hint) - spread, math.log(span / 5000), 0.0]
-    upper = [math.log(tau_hint) + spread, math.log(10 * span), 20.0]
+    upper = [math.log(tau_hint) + spread, math.log(10 * span), 20.0 ** 2]
     mains = np.linspace(lower[0], upper[0], 5)[1:-1]
     doublets = np.linspace(math.log(span / 2000), math.log(3 * span), 40)
-    starts = [np.array([main, doublet, turns]) for main in mains for doublet in doublets
-              for turns in (0.0, 0.5, 1.5, 4.0)]
+    slows = [None]
+    if slow:
+        lower.append(0.0)
+        upper.append(1 / SLOW_FROM)
+        slows = tau_hint / np.geomspace(SLOW_FROM * tau_hint, span, 4)[1:]
+    starts = [np.array([main, doublet, ringing] + ([] if rate is None else [rate]))
+              for main in mains for doublet in doublets for ringing in (0.0, 0.25, 2.25, 16.0) for rate in slows]
     costs = [float(np.sum(residual(x) ** 2)) for x in starts]
-    result = None
+    result, held = None, False
     for index in np.argsort(costs)[:6]:
         trial = least_squares(residual, starts[index], bounds=(lower, upper),
                               xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=500)
+        trial_held = False
+        if slow and not trial.success:
+            # A slow term that the tail has no use for leaves its rate undetermined, and the solver wanders
+            # along it. The rate is held where the solver left it and the other three are fitted again.
+            rate = trial.x[3]
+            trial = least_squares(lambda y: residual(np.append(y, rate)), trial.x[:3], bounds=(lower[:3], upper[:3]),
+                                  xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=500)
+            trial.x = np.append(trial.x, rate)
+            trial_held = True
         if trial.success and (result is None or trial.cost < result.cost):
-            result = trial
+            result, held = trial, trial_held
     if result is None:
         raise MeasureError("main-and-doublet fit did not converge from any starting point")
     x = result.x
-    (a_main, b, c), model = solve(x)
-    tau_main, tau_doublet, turns = math.exp(x[0]), math.exp(x[1]), float(x[2])
+    amplitudes, basis = solve(x)
+    model = basis @ amplitudes
+    a_main, b, c = amplitudes[:3]
+    tau_main, tau_doublet, turns = math.exp(x[0]), math.exp(x[1]), math.sqrt(x[2])
+    tau_slow = tau_hint / x[3] if slow and x[3] > 0 else math.inf
+    slow_part = basis[:, 3] * amplitudes[3] if slow else np.zeros_like(t)
+    other_part = basis[:, 3 + slow:] @ amplitudes[3 + slow:]
+    a_slow = float(amplitudes[3]) if slow else 0.0
+    a_other = float(other_part[np.argmax(np.abs(other_part))]) if other is not None else 0.0
 
     if x[0] < lower[0] + 1e-6 or x[0] > upper[0] - 1e-6:
         raise MeasureError(f"the main term's time constant ran to the edge of its range around the output's "
                            f"{tau_hint:.3g} s")
     if x[1] < lower[1] + 1e-6 or x[1] > upper[1] - 1e-6:
         raise MeasureError(f"the doublet's time constant ran to the edge of the search range: {tau_doublet:.3g} s")
-    if turns > upper[2] - 1e-6:
+    if x[2] > upper[2] - 1e-6:
         raise MeasureError(f"the doublet rings faster than its envelope allows ({turns:.3g} rad per time constant)")
-    if max(abs(a_main), abs(b), abs(c)) > 10 * peak:
-        raise MeasureError(f"the terms cancel (amplitudes {a_main:.3g}, {b:.3g}, {c:.3g}), the fit is ill-conditioned")
+    if np.max(np.abs(amplitudes)) > 10 * peak:
+        raise MeasureError(f"the terms cancel (amplitudes {', '.join(f'{a:.3g}' for a in amplitudes)}), "
+                           "the fit is ill-conditioned")
     misfit = float(np.sqrt(np.mean(((model - err) * weight) ** 2)))
     if misfit > 0.05:
         raise MeasureError(f"a main term and a doublet do not describe the tail (rms relative misfit {misfit:.3f})")
 
     # two real terms are interchangeable, and the one nearer the output's time constant is the main loop
-    a_doublet = float(np.max(np.abs(model - a_main * np.exp(-t / tau_main))))
+    a_doublet = float(np.max(np.abs(model - a_main * basis[:, 0] - slow_part - other_part)))
     a_doublet = math.copysign(a_doublet, b)
     if turns < 1e-3 and abs(c) < 1e-3 * abs(b):
         turns, a_doublet = 0.0, b
@@ -389,12 +454,30 @@ def fit_main_and_doublet(t, err, tau_hint, floor_fraction=1e-4, hint_tolerance=0
                                "the terms cannot be separated")
     if abs(math.log(tau_main / tau_hint)) > math.log(1 + hint_tolerance):
         raise MeasureError(f"the main term's time constant {tau_main:.3g} s is not the output's {tau_hint:.3g} s")
+
+    # A slow term under the floor is left unjudged, whatever time constant it took. One above it is judged
+    # before the doublet's floor, because a loop whose only second term is slow would otherwise pass as clean.
+    if slow and abs(a_slow) >= 3 * floor_fraction * peak:
+        if held or x[3] < lower[3] + 1e-6 or x[3] > upper[3] - 1e-6:
+            raise MeasureError(f"the slow term ({a_slow:.3g}) rises above the fit floor without a time constant "
+                               f"inside its range ({tau_slow:.3g} s)")
+        if abs(a_slow) > SLOW_SHARE * abs(a_main):
+            raise MeasureError(f"the slow term ({a_slow:.3g}, {tau_slow:.3g} s) is more than a trace of the main "
+                               f"term ({a_main:.3g}), it could be a slow doublet")
     for name, amplitude in (("main term", a_main), ("doublet", a_doublet)):
         if abs(amplitude) < 3 * floor_fraction * peak:
             raise BelowFloorError(f"the {name} ({amplitude:.3g}) stays below the fit floor of "
                                f"{3 * floor_fraction * peak:.3g}")
+
+    # a free doublet on top of the held one only splits it in two
+    if other is not None:
+        pole = complex(-1, turns) / tau_doublet
+        pole_other = complex(-1 / other[0], 2 * math.pi * other[1])
+        if abs(pole - pole_other) < OTHER_APART * abs(pole_other):
+            raise MeasureError(f"the doublet ({tau_doublet:.3g} s, {turns / (2 * math.pi * tau_doublet):.3g} Hz) "
+                               f"is the other loop's ({other[0]:.3g} s, {other[1]:.3g} Hz)")
     return DoubletFit(tau_main, tau_doublet, float(a_main), float(a_doublet),
-                      turns / (2 * math.pi * tau_doublet))
+                      turns / (2 * math.pi * tau_doublet), tau_slow, a_slow, a_other)
 
 
 def fit_exponential(t, err, floor_fraction=1e-4):

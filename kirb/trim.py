@@ -67,8 +67,8 @@ def _plausible(reading, name):
     return reading
 
 
-def pick_code(reading_off, reading_probe, probe_code=15):
-    """Best trim code from the shorted-input output at code 0 and at probe_code."""
+def dac_step(reading_off, reading_probe, probe_code=15):
+    """Output change per code in volts, from the shorted-input output at code 0 and at probe_code."""
     reading_off = _plausible(reading_off, "reading at code 0")
     reading_probe = _plausible(reading_probe, f"reading at code {probe_code}")
     probe_code = _integer(probe_code, "probe code")
@@ -82,7 +82,12 @@ def pick_code(reading_off, reading_probe, probe_code=15):
     if not STEP_MIN_V <= step <= STEP_MAX_V:
         raise TrimError(f"step {step * 1e3:.3f} mV per code at the output is outside "
                         f"{STEP_MIN_V * 1e3:.1f} to {STEP_MAX_V * 1e3:.1f} mV")
+    return step
 
+
+def pick_code(reading_off, reading_probe, probe_code=15):
+    """Best trim code from the shorted-input output at code 0 and at probe_code."""
+    step = dac_step(reading_off, reading_probe, probe_code)
     code = math.floor(-reading_off / step + 0.5)
     return max(-CODE_LIMIT, min(CODE_LIMIT, code))
 

@@ -33,8 +33,10 @@ set bn_comp_w 6.92
 set ports {inp inn outp outn foldp foldn cmc bnp bnn gnp gnn bpp bpn gpp gpn vbn vbp vcn vcp vdd vss}
 
 # vertical wires, from the axis outwards
-set columns(left) {vss vdd vbp vbn vcp vcn cmc tail inp foldp outp gpp gnp bpp bnp upp p_upp n_foldp p_cmx n_cmx}
-set columns(right) {vss vdd vbp vbn vcp vcn cmc tail inn foldn outn gpn gnn bpn bnn upn p_upn n_foldn p_cmy n_cmy}
+# The tail column runs between each input column and its folding and output
+# columns, because coupling from inp to outp (inn to outn) subtracts from Cf.
+set columns(left) {vss vdd vbp vbn vcp vcn cmc inp tail foldp outp gpp gnp bpp bnp upp p_upp n_foldp p_cmx n_cmx}
+set columns(right) {vss vdd vbp vbn vcp vcn cmc inn tail foldn outn gpn gnn bpn bnn upn p_upn n_foldn p_cmy n_cmy}
 
 # all coordinates below are in Magic's internal units of 5 nm
 proc u {um} {expr {round($um * 200)}}
@@ -174,13 +176,16 @@ proc row {entries} {
 # each end with its gate on the source. At l = 0.25 the generator puts the gate
 # contacts alternately at the bottom (even fingers) and the top (odd fingers),
 # so both sides are strapped, and source and drains run on met2 across the fingers.
+# Tail tracks shield the gate tracks from the neighbouring rows. Above the row
+# inp runs outermost and below it inn does, and both gate tracks reach the
+# outermost gate contact, to give the two inputs mirrored surroundings.
 proc pair_row {units} {
     global cursor pair_w pair_l pair_unit trackx reach
     set nf [expr {[llength $units] * $pair_unit + 2}]
     lassign [device pfet $pair_w $pair_l $nf] cell hw hh
-    lassign [stack {inp inn} $cursor] top up
+    lassign [stack {tail inp inn} $cursor] top up
     set yc [expr {$top - 120 - $hh}]
-    lassign [stack {inp inn} [expr {$yc - $hh - 120}]] bottom down
+    lassign [stack {inp inn tail} [expr {$yc - $hh - 120}]] bottom down
     set cursor [expr {$bottom - 100}]
     getcell $cell child 0 0 parent 0 $yc
     set pitch [expr {[u $pair_l] + 58}]
@@ -212,6 +217,7 @@ proc pair_row {units} {
 
     # gates, top and bottom
     set k 0
+    set outer 0
     foreach unit $units {
         set first [expr {$k * $pair_unit + 1}]
         set last [expr {$first + $pair_unit - 1}]
@@ -224,8 +230,16 @@ proc pair_row {units} {
             set gy [expr {$yc + $side * ($half + 60)}]
             via 1 $gx $gy
             stub $net $gx $gy [dict get [expr {$side > 0 ? $up : $down}] $net]
+            set outer [expr {max($outer, abs($gx))}]
         }
         incr k
+    }
+
+    # shields and mirrored gate track ends
+    foreach level [list $up $down] {
+        lappend trackx(tail,[dict get $level tail]) 0
+        lappend trackx(inp,[dict get $level inp]) $outer
+        lappend trackx(inn,[dict get $level inn]) -$outer
     }
 
     # dummies: gate contact joined to both stripes of the finger

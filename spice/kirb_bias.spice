@@ -18,7 +18,8 @@ xcpoff vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * vbp: low-voltage cascode diode, 20 ua
 xmbp vbp vbi vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 ua
-xdbp bpx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 ua/um, wide enough that the narrow-width shift of vth matches the w=200 sources within 3 %
+xdbp1 bpx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 ua/um in 10 um fingers as the drawn sources and tail, which carry 6 % more per um than one 200 um device
+xdbp2 bpx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second finger
 xdbpc vbp vcp bpx vdd sky130_fd_pr__pfet_01v8 w=13.3 l=0.35 ad=3.857 as=3.857 pd=27.18 ps=27.18 $ 1.5 ua/um as the pmos cascodes, holds bpx at an upper folding node's level
 xbpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sources off when disabled
 
@@ -36,9 +37,13 @@ xmdac ibdac vbi vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * pmos branches from vbp
 xsvcn svcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 7.5 ua, 1 ua/um as the vbp replica
 xcvcn vcn vcp svcn vdd sky130_fd_pr__pfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode, 1.5 ua/um as the pmos cascodes
-xsvbn svbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30 ua, 1 ua/um as the vbp replica
+xsvbn1 svbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 30 ua in three fingers, 1 ua/um as the vbp replica
+xsvbn2 svbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger
+xsvbn3 svbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger
 xcvbn vbn vcp svbn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, 1.5 ua/um as the pmos cascodes
-xscmr scmr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30 ua, 1 ua/um as the vbp replica
+xscmr1 scmr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 30 ua in three fingers, 1 ua/um as the vbp replica
+xscmr2 scmr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger
+xscmr3 scmr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger
 xccmr cmref vcp scmr vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, 1.5 ua/um as the pmos cascodes
 
 * vcn: replica of a folding node at 0.26 v under an nmos cascode

@@ -1,8 +1,8 @@
 .subckt kirb_ota inp inn outp outn foldp foldn cmc bnp bnn gnp gnn bpp bpn gpp gpn vbn vbp vcn vcp vdd vss
 
 * tail
-xtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6 $ 400 ua in all, 1 ua/um as the vbp replica, vdsat 0.16 v
-xtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6 $ second half
+xtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 mult=20 $ 400 ua in all, 1 ua/um as the vbp replica, vdsat 0.16 v; 10 um fingers as drawn, mult for the mismatch of the whole area
+xtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 mult=20 $ second half
 
 * input pair, eight fingers a side
 * the bulk sits on the tail so that the pair's vsg matches the vcmi replica, which has no body effect
@@ -39,8 +39,8 @@ xcaspp outp gpp upp vdd sky130_fd_pr__pfet_01v8 w=133 l=0.35 ad=38.57 as=38.57 p
 xcaspn outn gpn upn vdd sky130_fd_pr__pfet_01v8 w=133 l=0.35 ad=38.57 as=38.57 pd=266.6 ps=266.6 $ as p side
 
 * sources
-xsrcp upp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6 $ 200 ua, 1 ua/um as the tail
-xsrcn upn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6 $ as p side
+xsrcp upp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 mult=20 $ 200 ua, 1 ua/um as the tail
+xsrcn upn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 mult=20 $ as p side
 
 * load
 * spare settling is traded for a lower noise bandwidth, which sets the thermal noise of the sinks and of boostn at the output

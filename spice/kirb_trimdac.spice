@@ -1,28 +1,28 @@
 .subckt kirb_trimdac trim4 trim3 trim2 trim1 trim0 foldp foldn ibdac vdd vss
 
 * reference diode
-* each unit carries 2.2 / 8 of the ibdac current (1.1 uA at 4 uA), so the unit width sets the step
+* each unit carries 3.1 / 8 of the ibdac current (1.55 uA at 4 uA), so the unit width sets the step
 xref1 ibdac ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps ibdac at 0.7 V or more (ss -20 C 1.7 V) for the bias sink
 xref2 ibdac ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of four diode fingers
 xref3 ibdac ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of four diode fingers
 xref4 ibdac ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of four diode fingers
 
 * unit sources
-xunit1 bit0 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ long and in moderate inversion for matching
-xunit2 bit1 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ one unit
-xunit3 bit1 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ one unit
-xunit4 bit2 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ one unit
-xunit5 bit2 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ one unit
-xunit6 bit2 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ one unit
-xunit7 bit2 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ one unit
-xunit8 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ one unit
-xunit9 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ one unit
-xunit10 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ one unit
-xunit11 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ one unit
-xunit12 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ one unit
-xunit13 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ one unit
-xunit14 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ one unit
-xunit15 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ one unit
+xunit1 bit0 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ long and in moderate inversion for matching, 3.1 um for 0.8 mv a step at the pair's gm
+xunit2 bit1 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ one unit
+xunit3 bit1 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ one unit
+xunit4 bit2 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ one unit
+xunit5 bit2 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ one unit
+xunit6 bit2 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ one unit
+xunit7 bit2 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ one unit
+xunit8 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ one unit
+xunit9 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ one unit
+xunit10 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ one unit
+xunit11 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ one unit
+xunit12 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ one unit
+xunit13 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ one unit
+xunit14 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ one unit
+xunit15 bit3 ibdac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ one unit
 
 * magnitude steering
 * a clear bit dumps its unit to vss, which moves the unit current by only about 0.1 % per 0.1 V of drain

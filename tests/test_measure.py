@@ -5,6 +5,8 @@ import pytest
 from scipy.optimize import brentq
 
 from kirb.measure import (
+    BelowFloorError,
+    DoubletFit,
     MeasureError,
     check_p2_input,
     check_p2_operating_point,
@@ -287,15 +289,16 @@ def test_single_exponential_rejects_garbled():
 DOUBLET_T = np.linspace(0, 150e-9, 1500)
 
 
+@pytest.mark.parametrize("slow", [False, True])
 @pytest.mark.parametrize("tau_doublet, relative", [
     (1.6e-9, 1e-3),
     (1.6e-9, 0.3),
     (16e-9, 1e-3),
     (16e-9, 0.3),
 ])
-def test_doublet_recovered(tau_doublet, relative):
+def test_doublet_recovered(tau_doublet, relative, slow):
     err = tail(DOUBLET_T, 8e-9, tau_doublet, -2e-3, -2e-3 * relative)
-    fit = fit_main_and_doublet(DOUBLET_T + 3e-9, err, 8.3e-9)
+    fit = fit_main_and_doublet(DOUBLET_T + 3e-9, err, 8.3e-9, slow=slow)
     assert fit.tau_main == pytest.approx(8e-9, rel=0.05)
     assert fit.tau_doublet == pytest.approx(tau_doublet, rel=0.05)
     assert fit.doublet_ratio == pytest.approx(tau_doublet / 8e-9, rel=0.05)
@@ -320,11 +323,12 @@ def test_ringing_doublet():
     assert fit.ring_hz == pytest.approx(ring, rel=1e-3)
 
 
+@pytest.mark.parametrize("slow", [False, True])
 @pytest.mark.parametrize("tau_doublet", [1.6e-9, 12.8e-9, 16e-9])
-def test_doublet_below_floor_refused(tau_doublet):
+def test_doublet_below_floor_refused(tau_doublet, slow):
     err = tail(DOUBLET_T, 8e-9, tau_doublet, -2e-3, -2e-8)
-    with pytest.raises(MeasureError, match="fit floor"):
-        fit_main_and_doublet(DOUBLET_T, err, 8e-9)
+    with pytest.raises(BelowFloorError, match="fit floor"):
+        fit_main_and_doublet(DOUBLET_T, err, 8e-9, slow=slow)
 
 
 def test_doublet_main_term_must_match_output():
@@ -340,6 +344,122 @@ def test_doublet_main_term_must_match_output():
 def test_doublet_fit_rejects(err, message):
     with pytest.raises(MeasureError, match=message):
         fit_main_and_doublet(DOUBLET_T, err, 8e-9)
+
+
+# slow common-mode trace on a difference signal
+
+TRACE_TAU = 40e-9
+
+
+def trace(t, amplitude):
+    return amplitude * np.exp(-t / TRACE_TAU)
+
+
+@pytest.mark.parametrize("tau_doublet, relative", [(1.6e-9, 1e-3), (1.6e-9, 0.3), (16e-9, 1e-3), (16e-9, 0.3)])
+@pytest.mark.parametrize("share", [2e-4, 8e-4])
+def test_doublet_recovered_beside_a_trace(tau_doublet, relative, share):
+    err = tail(DOUBLET_T, 8e-9, tau_doublet, -2e-3, -2e-3 * relative) + trace(DOUBLET_T, -2e-3 * share)
+    fit = fit_main_and_doublet(DOUBLET_T + 3e-9, err, 8.3e-9, slow=True)
+    assert fit.tau_main == pytest.approx(8e-9, rel=0.05)
+    assert fit.tau_doublet == pytest.approx(tau_doublet, rel=0.05)
+    assert fit.a_doublet == pytest.approx(-2e-3 * relative, rel=0.05)
+    assert fit.tau_slow == pytest.approx(TRACE_TAU, rel=0.05)
+    assert fit.a_slow == pytest.approx(-2e-3 * share, rel=0.05)
+
+
+def test_trace_is_taken_for_a_slow_doublet_without_slow():
+    err = tail(DOUBLET_T, 8e-9, 1.6e-9, -2e-3, -2e-3 * 1e-3) + trace(DOUBLET_T, -2e-3 * 8e-4)
+    assert fit_main_and_doublet(DOUBLET_T, err, 8.3e-9).tau_doublet == pytest.approx(TRACE_TAU, rel=0.05)
+
+
+def test_doublet_below_floor_refused_beside_a_trace():
+    err = tail(DOUBLET_T, 8e-9, 1.6e-9, -2e-3, -2e-8) + trace(DOUBLET_T, -2e-3 * 2e-4)
+    with pytest.raises(BelowFloorError, match="fit floor"):
+        fit_main_and_doublet(DOUBLET_T, err, 8e-9, slow=True)
+
+
+@pytest.mark.parametrize("tau_slow, amplitude", [(40e-9, -1e-4), (32e-9, -6e-4), (32e-9, -6e-6)])
+def test_slow_term_beyond_a_trace_refused(tau_slow, amplitude):
+    err = tail(DOUBLET_T, 8e-9, 1.6e-9, -2e-3, -6e-4) + amplitude * np.exp(-DOUBLET_T / tau_slow)
+    with pytest.raises(MeasureError, match="more than a trace") as refusal:
+        fit_main_and_doublet(DOUBLET_T, err, 8.3e-9, slow=True)
+    assert not isinstance(refusal.value, BelowFloorError)
+
+
+def test_slow_doublet_alone_is_refused_not_floored():
+    err = tail(DOUBLET_T, 8e-9, 32e-9, -2e-3, -6e-4)
+    with pytest.raises(MeasureError, match="more than a trace") as refusal:
+        fit_main_and_doublet(DOUBLET_T, err, 8.3e-9, slow=True)
+    assert not isinstance(refusal.value, BelowFloorError)
+
+
+def test_constant_above_floor_refused():
+    err = tail(DOUBLET_T, 8e-9, 1.6e-9, -2e-3, -6e-4) - 1e-6
+    with pytest.raises(MeasureError, match="without a time constant"):
+        fit_main_and_doublet(DOUBLET_T, err, 8.3e-9, slow=True)
+
+
+def test_slow_term_needs_a_long_tail():
+    t = DOUBLET_T[:150]
+    with pytest.raises(MeasureError, match="too short"):
+        fit_main_and_doublet(t, tail(t, 8e-9, 1.6e-9, -2e-3, -6e-4), 8.3e-9, slow=True)
+
+
+# the other boost loop's doublet on the same nets
+
+def ringing(t, tau, ring_hz, amplitude, phase=0.7):
+    return amplitude * np.exp(-t / tau) * np.cos(2 * np.pi * ring_hz * t + phase)
+
+
+@pytest.mark.parametrize("slow", [False, True])
+@pytest.mark.parametrize("tau_doublet, relative, tau_other, ring_other, other_relative", [
+    (1.7e-9, 0.3, 1.8e-9, 119e6, 0.1),
+    (1.7e-9, 0.3, 1.8e-9, 119e6, 0.5),
+    (1.7e-9, 1e-3, 1.8e-9, 119e6, 0.1),
+    (2.2e-9, 0.3, 2.1e-9, 90e6, 0.1),
+    (16e-9, 1e-3, 1.8e-9, 119e6, 0.1),
+])
+def test_doublet_recovered_beside_the_other_loops(tau_doublet, relative, tau_other, ring_other, other_relative, slow):
+    other = ringing(DOUBLET_T, tau_other, ring_other, -2e-3 * other_relative)
+    err = tail(DOUBLET_T, 8e-9, tau_doublet, -2e-3, -2e-3 * relative) + other
+    if slow:
+        err = err + trace(DOUBLET_T, -2e-3 * 2e-4)
+    fit = fit_main_and_doublet(DOUBLET_T, err, 8.3e-9, slow=slow, other=DoubletFit(8e-9, tau_other, 0, 0, ring_other))
+    assert fit.tau_main == pytest.approx(8e-9, rel=0.05)
+    assert fit.tau_doublet == pytest.approx(tau_doublet, rel=0.05)
+    assert fit.a_doublet == pytest.approx(-2e-3 * relative, rel=0.05)
+    assert fit.ring_hz == pytest.approx(0, abs=0.01 / tau_doublet)
+    assert abs(fit.a_other) == pytest.approx(np.max(np.abs(other)), rel=0.05)
+
+
+def test_other_loops_doublet_is_taken_for_this_ones_without_it():
+    err = tail(DOUBLET_T, 8e-9, 1.7e-9, -2e-3, -6e-4) + ringing(DOUBLET_T, 1.8e-9, 119e6, -2e-4)
+    fit = fit_main_and_doublet(DOUBLET_T, err, 8.3e-9)
+    assert fit.tau_doublet != pytest.approx(1.7e-9, rel=0.05)
+
+
+def test_other_loops_doublet_with_this_one_below_floor():
+    err = tail(DOUBLET_T, 8e-9, 1.7e-9, -2e-3, -2e-8) + ringing(DOUBLET_T, 1.8e-9, 119e6, -6e-4)
+    with pytest.raises(BelowFloorError, match="fit floor"):
+        fit_main_and_doublet(DOUBLET_T, err, 8e-9, other=DoubletFit(8e-9, 1.8e-9, 0, 0, 119e6))
+
+
+def test_doublet_at_the_other_loops_pole_refused():
+    err = -2e-3 * np.exp(-DOUBLET_T / 8e-9) + ringing(DOUBLET_T, 1.85e-9, 117e6, -6e-4)
+    with pytest.raises(MeasureError, match="other loop's"):
+        fit_main_and_doublet(DOUBLET_T, err, 8.3e-9, other=DoubletFit(8e-9, 1.8e-9, 0, 0, 119e6))
+
+
+@pytest.mark.parametrize("tau_other, ring_other, message", [
+    (-1.8e-9, 119e6, "not a decaying mode"),
+    (1.8e-9, -119e6, "not a decaying mode"),
+    (0.0, 119e6, "not a decaying mode"),
+    (1.8e-9, float("nan"), "not finite"),
+])
+def test_other_doublet_rejects(tau_other, ring_other, message):
+    err = tail(DOUBLET_T, 8e-9, 1.7e-9, -2e-3, -6e-4)
+    with pytest.raises(MeasureError, match=message):
+        fit_main_and_doublet(DOUBLET_T, err, 8.3e-9, other=DoubletFit(8e-9, tau_other, 0, 0, ring_other))
 
 
 # loop gain and phase margin

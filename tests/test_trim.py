@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kirb.trim import TrimError, decode, encode, parse_reading, pick_code, trim
+from kirb.trim import TrimError, dac_step, decode, encode, parse_reading, pick_code, trim
 
 NOMINAL_STEP_V = 3.2e-3
 BIT_WEIGHTS = np.array([1, 2, 4, 8])
@@ -69,7 +69,47 @@ def test_parse_reading_rejects(text):
         parse_reading(text)
 
 
+# step per code
+
+@pytest.mark.parametrize("offset", [0.0, 5.2e-3, -5.2e-3])
+@pytest.mark.parametrize("probe_code", [15, -15, 7])
+def test_dac_step_from_two_readings(offset, probe_code):
+    output = chip(offset, linear_dac(NOMINAL_STEP_V))
+    assert dac_step(output(0), output(probe_code), probe_code) == pytest.approx(NOMINAL_STEP_V)
+
+
+@pytest.mark.parametrize("step_mv", [0.6, 0.8, 1.0])
+def test_window_takes_the_specified_step(step_mv):
+    step = step_mv * 1e-3 * 4
+    output = chip(1.3e-3 * 4, linear_dac(step))
+    assert dac_step(output(0), output(15)) == pytest.approx(step)
+
+
+@pytest.mark.parametrize("reading_off, reading_probe, probe_code, message", [
+    (5e-3, 5e-3 - 15 * NOMINAL_STEP_V, 15, "positive code"),
+    (5e-3, 5e-3 + 15 * NOMINAL_STEP_V, -15, "positive code"),
+    (5e-3, 5e-3 + 15 * 1e-3, 15, "outside"),
+    (5e-3, 5e-3 + 15 * 8.5e-3, 15, "outside"),
+    (0.21, 0.05, 15, "plausible"),
+    (5e-3, float("nan"), 15, "finite"),
+    (True, 0.05, 15, "number"),
+    (5e-3, "0.05", 15, "number"),
+    (5e-3, 0.05, 0, "nonzero"),
+    (5e-3, 0.05, 15.0, "integer"),
+])
+def test_dac_step_refuses(reading_off, reading_probe, probe_code, message):
+    with pytest.raises(TrimError, match=message):
+        dac_step(reading_off, reading_probe, probe_code)
+
+
 # code choice
+
+@pytest.mark.parametrize("offset_mv, expected", [(1.3, -2), (-1.3, 2), (0.39, 0), (-0.41, 1), (0.41, -1),
+                                                 (11.9, -15), (-11.9, 15), (6.2, -8), (-6.2, 8)])
+def test_known_offsets_land_on_their_code(offset_mv, expected):
+    output = chip(offset_mv * 1e-3 * 4, linear_dac(NOMINAL_STEP_V))
+    assert pick_code(output(0), output(15)) == expected
+
 
 OFFSETS_IN_RANGE = [5e-3 * 4, -5e-3 * 4, 0.0, 0.3e-3 * 4, -0.4e-3 * 4, 11e-3 * 4, -10.5e-3 * 4, 7.7e-3]
 

@@ -1,0 +1,99 @@
+import argparse
+import re
+import sys
+from collections import OrderedDict
+
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+GEOMETRY = ("ad", "pd", "as", "ps")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def _parameters(fields, line):
+    parameters = OrderedDict()
+    for field in fields:
+        name, equals, value = field.partition("=")
+        if not equals or not value:
+            raise NetlistError(f"not a parameter: {field!r} in {line!r}")
+        parameters[name.lower()] = value
+    return parameters
+
+
+def _number(text, line):
+    try:
+        return float(text)
+    except ValueError:
+        raise NetlistError(f"not a number: {text!r} in {line!r}") from None
+
+
+def merge_parallel(lines):
+    """Join the fingers of each transistor into one instance with m and mult.
+
+    Fingers join when model, gate, bulk, w, l and the pair of source/drain
+    nets agree. A finger drawn with source and drain the other way round has its
+    areas and perimeters swapped first. The joined instance carries the mean
+    areas and perimeters, so m restores their totals, and mult = m gives the
+    kit's mismatch the total gate area.
+    """
+    groups = OrderedDict()
+    merged = []
+    for line in lines:
+        fields = line.split()
+        if not fields or not fields[0][0] in "xX" or len(fields) < 6 or not MOS.match(fields[5]):
+            merged.append(line.rstrip("\n"))
+            continue
+
+        name, drain, gate, source, bulk, model = fields[:6]
+        parameters = _parameters(fields[6:], line)
+        if "m" in parameters or "mult" in parameters or "nf" in parameters:
+            raise NetlistError(f"already multiplied: {line!r}")
+        for key in ("w", "l") + GEOMETRY:
+            if key not in parameters:
+                raise NetlistError(f"no {key} in {line!r}")
+        if drain > source:
+            drain, source = source, drain
+            parameters["ad"], parameters["as"] = parameters["as"], parameters["ad"]
+            parameters["pd"], parameters["ps"] = parameters["ps"], parameters["pd"]
+
+        key = (model, gate, bulk, drain, source, parameters["w"], parameters["l"])
+        if key not in groups:
+            groups[key] = {"name": name, "count": 0, "sums": dict.fromkeys(GEOMETRY, 0.0)}
+            merged.append(key)
+        group = groups[key]
+        group["count"] += 1
+        for part in GEOMETRY:
+            group["sums"][part] += _number(parameters[part], line)
+
+    out = []
+    for entry in merged:
+        if isinstance(entry, str):
+            out.append(entry)
+            continue
+        model, gate, bulk, drain, source, width, length = entry
+        group = groups[entry]
+        count = group["count"]
+        geometry = " ".join(f"{part}={group['sums'][part] / count:.6g}" for part in GEOMETRY)
+        out.append(f"{group['name']} {drain} {gate} {source} {bulk} {model} {geometry} "
+                   f"w={width} l={length} m={count} mult={count}")
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="join parallel transistor fingers of an extracted netlist")
+    parser.add_argument("source")
+    parser.add_argument("target")
+    args = parser.parse_args(argv)
+    with open(args.source) as stream:
+        lines = stream.read().splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise NetlistError("continuation lines are not read")
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise NetlistError(f"no subcircuit in {args.source}")
+    with open(args.target, "w") as stream:
+        stream.write("\n".join(merge_parallel(lines)) + "\n")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -28,7 +28,11 @@ Shrinking the PMOS cascodes lightened boostp's load and moved its unity-gain fre
 
 ## Spurious doublet
 
-On the −20 C tail of a first cut (not committed) the two-exponential fit returned a second term with 4.2 ns against a main 4.3 ns, a ratio of 1.3. The tail is a single exponential down to 1e-8 V, and the second term's time constant moved from 3.1 ns to 5.6 ns as the start of the window moved. The settle testbench now fits from 2 % and from 1 % of the step and gives no doublet figure unless both agree within 25 %. Note that a fit which starts after slewing can only find a doublet slower than the main loop, so a doublet that meets its row stays unmeasured in this way.
+On the −20 C tail of a first cut (not committed) the two-exponential fit returned a second term with 4.2 ns against a main 4.3 ns, a ratio of 1.3. The tail is a single exponential down to 1e-8 V, and the second term's time constant moved from 3.1 ns to 5.6 ns as the start of the window moved. A fit that starts after slewing can only find a doublet slower than the main loop, and at two crossings with passives opposite to transistors the same fit kept a term of 12.8 and 15.0 ns at about 1e-5 of the step. The settle testbench now ends with a 12.5 mV input step that never slews, and fits each boost loop on the nets that it holds, from two starts 1 ns apart that must agree within 25 %. A term under the fit floor is refused.
+
+## Boostp doublet lost in a common-mode trace
+
+On the extracted core the boostp fit on its outputs (bpp − bpn) was refused at every corner, with an rms misfit of 0.064. Every difference signal of the drawn core carries a slow term of 23 to 30 ns from the common-mode loops, at 1e-4 to 3e-4 of the main term and about 40 times larger than on the schematic, and the free doublet term locked onto it. boostn's ringing doublet also reaches the boostp nets through the outputs, within 10 % of boostp's own time constant, and the boost outputs couple about 10 fF to each other in the layout. The fit now carries a slow term, which must stay below 1e-3 of the main term, boostp is fitted on the upper folding nodes (upp − upn) that it holds, and its fit holds boostn's time constant and ringing with free amplitude. Both loops give a doublet at every corner, and the two starts agree within 5.3 % (settle testbench on the extracted core).
 
 ## Output branches in the held sampling state
 
@@ -37,3 +41,23 @@ The bias-ramp testbench first probed an output source, which read 45 uA against 
 ## Testbenches sampling during common-mode start-up
 
 The stage and settle testbenches began measuring three periods after the first operating point, while the switched-capacitor CMFB needs about eight periods to bring the output common mode to vcmo. The first operating point leaves it far off: near 0.1 V at −20 C and near 1.65 V at 85 C. The first measured steps ran 80 mV below vcmo at tt and −20 C, with the low side at 0.32 V at 90 ns, and the stage testbench sampled its staircase at 0.64 V of output common mode (settle and stage testbenches on commit d97a455). The settle testbench now runs nine plain periods before its first step, and the stage testbench's staircase starts after nine periods at zero input, the last of which is its first sample. The output common mode at the end of each measured p2 is within 3 mV of vcmo at every corner (settle testbench, sign-off run on commit 15d597e).
+
+## Closed-loop gain raised by input-to-output coupling
+
+The first drawn core ran its input columns beside the folding and output columns of the same side. Extraction put 0.37 fF from inp to outp and 0.26 fF from inn to outn, which acts as extra feedback capacitance of unequal size on the two sides. The settling step then ended at 1.0006 V and the stage error was 0.033 %FS at tt against 0.002 %FS on the schematic (settle and stage testbenches on the extracted core of commit dacdc21). The tail column now runs between each input column and its folding and output columns, tail tracks shield the pair's gate tracks from the neighbouring rows, and both gate tracks reach the outermost gate contact, so the two inputs see mirrored surroundings. The coupling is now 2 aF a side and the stage error 0.0014 %FS at tt, with the settling step at 0.99998 V (stage and settle testbenches on the extracted core).
+
+## Extracted netlist too slow for CI
+
+Magic extracts every finger as its own transistor, 310 in kirb_ota against 78 on the schematic, and the stage testbench took 110 CPU s at tt on the extracted core against 31 s on the schematic. The offset command took 198 CPU s a sample at ss, which put the 90 offset samples alone past the 30 minutes allowed for CI on 8 cores. Magic's own `ext2spice merge aggressive` joins the fingers, but it wrote source and drain areas that were not the totals of the fingers (a cascode's drain area grew eightfold on one side and shrank to a quarter on the other), which moved the stage offset by 25 uV. kirb/netlist.py now joins the fingers of the extracted netlist into one instance with m and mult, with the mean areas and perimeters, so the totals are kept and the kit's mismatch sees the whole gate area. The stage testbench at tt gives the same error (0.00143 %FS) and offset (−0.12 uV) as the per-finger netlist in 35 CPU s, and the offset command takes 71 CPU s a sample at ss.
+
+## Output common mode shifted by finger width
+
+On the extracted core the output common mode sat 11 mV above vcmo at the end of p2 at tt, against 3 mV below on the schematic, and up to 20 mV above in mismatch samples, where the offset command refuses a reading. Removing every parasitic capacitor left the shift as it was, so the devices themselves differed. The schematic drew the sources and the tail as 200 um devices, while the layout draws them in 10 um fingers, and a 10 um pfet at L = 1 um carries 6 % more current per micron than a 200 um one at the same gate voltage (a single-device width check at tt and 27 C). The vbp replica, 20 um wide, sat between the two. The extra 24 uA into each folding node had to be taken by the common-mode steering devices, which moved cmc, and with it the output common mode, by about 12 mV. The vbp diode and the bias branches it feeds are now drawn in 10 um fingers, and the schematic's sources and tail carry the drawn finger width. The output common mode is now 3 mV above vcmo at tt (stage testbench on the extracted core).
+
+## Phase margin read as 449°
+
+On the extracted core the loops testbench printed pm_deg = 449 at one corner. The loop gain had a low-frequency pole in the right half plane, so its phase started from a sign flip and the unwrapped phase at unity gain lay a full turn above the true value of about 89°. The phase is now referred to the last point where the loop gain is still at least 10 and wrapped into (−360°, 0°], and test cases with a slow right-half-plane pole and a sign flip keep the margin right.
+
+## Noise margin after extraction
+
+The drawn core raises the kT/C term through the top-plate capacitance and the amplifier term through 1/β. On the schematic the noise row read 126.1 uV at ff and 85 C against 130 uV. The sinks and the common-mode steering devices gave about 60 uV rms of the amplifier's input-referred noise at ff and 85 C, and their excess noise factor rises steeply as the folding nodes fall towards triode. The vcn divider resistor went from L = 25.4 um to 32 um, which raises the folding nodes from 0.22 V to 0.27 V at ff and 85 C, and the row reads 123.7 uV there on the extracted core. A longer resistor (L = 36 um) gained only 0.3 uV more and slowed settling and the boost loops at ss and 85 C, so it was not kept.
