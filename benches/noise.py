@@ -61,6 +61,8 @@ def run_deck(folder, name, title, circuit, control):
         out.write(f"{title}\n")
         out.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
         out.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
+        # ngspice has no noise analysis under KLU, which the header selects
+        out.write(".option sparse\n")
         out.write(body)
         out.write(control)
         out.write(".end\n")

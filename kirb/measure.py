@@ -200,6 +200,25 @@ def settle_error_pct(t, v, t_edge, delay, final):
 
 # settling tail
 
+def _decaying_tail(t, err):
+    """Time from the first sample, the samples, the span and the peak of a tail that must decay."""
+    t = _finite_array(t, "t")
+    err = _finite_array(err, "err")
+    _same_length(t=t, err=err)
+    if len(t) < 8:
+        raise MeasureError(f"the tail has {len(t)} points, at least 8 are needed")
+    _increasing(t, "t")
+
+    t = t - t[0]
+    peak = float(np.max(np.abs(err)))
+    if peak == 0:
+        raise MeasureError("the tail is identically zero")
+    tenth = max(2, len(t) // 10)
+    if np.mean(np.abs(err[-tenth:])) > 0.5 * np.mean(np.abs(err[:tenth])):
+        raise MeasureError("the tail is not decaying (last tenth is not below half the first)")
+    return t, err, t[-1], peak
+
+
 class TwoExponentialFit(NamedTuple):
     tau_main: float
     tau_doublet: float
@@ -224,21 +243,7 @@ def fit_two_exponentials(t, err, floor_fraction=1e-4):
     taken from the first sample, so a1 + a2 is close to err[0]. The main term
     is the one with the larger |amplitude|.
     """
-    t = _finite_array(t, "t")
-    err = _finite_array(err, "err")
-    _same_length(t=t, err=err)
-    if len(t) < 8:
-        raise MeasureError(f"the tail has {len(t)} points, at least 8 are needed")
-    _increasing(t, "t")
-
-    t = t - t[0]
-    span = t[-1]
-    peak = float(np.max(np.abs(err)))
-    if peak == 0:
-        raise MeasureError("the tail is identically zero")
-    tenth = max(2, len(t) // 10)
-    if np.mean(np.abs(err[-tenth:])) > 0.5 * np.mean(np.abs(err[:tenth])):
-        raise MeasureError("the tail is not decaying (last tenth is not below half the first)")
+    t, err, span, peak = _decaying_tail(t, err)
 
     # relative weight, so every decade of the tail counts
     weight = 1.0 / (np.abs(err) + floor_fraction * peak)
@@ -343,12 +348,6 @@ def fit_main_and_doublet(t, err, tau_hint, floor_fraction=1e-4, hint_tolerance=0
     free amplitude and phase, and this loop's doublet must keep its own pole,
     at least OTHER_APART of the other's pole magnitude away from it.
     """
-    t = _finite_array(t, "t")
-    err = _finite_array(err, "err")
-    _same_length(t=t, err=err)
-    if len(t) < 8:
-        raise MeasureError(f"the tail has {len(t)} points, at least 8 are needed")
-    _increasing(t, "t")
     tau_hint = _finite_number(tau_hint, "tau_hint")
     if tau_hint <= 0:
         raise MeasureError(f"tau_hint must be positive, got {tau_hint}")
@@ -359,14 +358,7 @@ def fit_main_and_doublet(t, err, tau_hint, floor_fraction=1e-4, hint_tolerance=0
             raise MeasureError(f"the other doublet ({tau_other:.3g} s, {ring_other:.3g} Hz) is not a decaying mode")
         other = (tau_other, ring_other)
 
-    t = t - t[0]
-    span = t[-1]
-    peak = float(np.max(np.abs(err)))
-    if peak == 0:
-        raise MeasureError("the tail is identically zero")
-    tenth = max(2, len(t) // 10)
-    if np.mean(np.abs(err[-tenth:])) > 0.5 * np.mean(np.abs(err[:tenth])):
-        raise MeasureError("the tail is not decaying (last tenth is not below half the first)")
+    t, err, span, peak = _decaying_tail(t, err)
     if slow and SLOW_FROM * tau_hint >= span:
         raise MeasureError(f"the tail ({span:.3g} s) is too short for a term slower than {SLOW_FROM * tau_hint:.3g} s")
 

@@ -61,3 +61,7 @@ On the extracted core the loops testbench printed pm_deg = 449 at one corner. Th
 ## Noise margin after extraction
 
 The drawn core raises the kT/C term through the top-plate capacitance and the amplifier term through 1/β. On the schematic the noise row read 126.1 uV at ff and 85 C against 130 uV. The sinks and the common-mode steering devices gave about 60 uV rms of the amplifier's input-referred noise at ff and 85 C, and their excess noise factor rises steeply as the folding nodes fall towards triode. The vcn divider resistor went from L = 25.4 um to 32 um, which raises the folding nodes from 0.22 V to 0.27 V at ff and 85 C, and the row reads 123.7 uV there on the extracted core. A longer resistor (L = 36 um) gained only 0.3 uV more and slowed settling and the boost loops at ss and 85 C, so it was not kept.
+
+## CI over 30 minutes
+
+With the offset reading moved after the common mode settles, the settle testbench's second small step and the drawn core, `.ci/run` on a clean clone of commit 3d4cb94 took 1821 s wall on 8 cores, of which 1359 s were the specification rows and 8416 s of run time went to the 90 offset samples. Shorter waits in the offset command (a first reading after nine periods, four to five periods after a code change) failed the command's own common-mode check in every sample at tt and ff, and a coarser time step saved nothing. Every simulation of the stage now uses KLU, the sparse solver, which is about 12 % faster on the extracted stage with readings within 1 uV.
