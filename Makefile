@@ -1,5 +1,6 @@
 CONFIG := signoff/kirb.toml
 CORNER ?= tt
+JOBS ?= 8
 
 .PHONY: all sim test signoff ramp20 gamma crossings clean layout extract layout-png
 
@@ -42,7 +43,7 @@ CROSSING_BENCHES := stage settle gain loops noise biasramp offset
 
 crossings: all
 	status=0; for crossing in $(CROSSINGS); do \
-		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 2 -j 4 \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 2 -j $(JOBS) \
 			--corner $${crossing%%:*} --at temp=$${crossing##*:} --out build/crossings/$${crossing%%:*} \
 			> build/crossings-$${crossing%%:*}.log 2>&1 || { echo "crossings: $${crossing%%:*} missed a row"; status=1; }; \
 	done; exit $$status

@@ -62,3 +62,58 @@ The plan was reviewed twice before circuit work, each time from the specificatio
      - The gain is stated as +4, and the stage testbench compares the signed output with +4 (vinp − vinn).
      - stage testbench; a pytest case with an inverted output
      - the stage testbench compares with +4 and meets function_tt; the pytest case with an inverted output fails the comparison as intended
+
+First transistor cut
+--------------------
+
+The whole stage on schematics was reviewed device by device, with its testbenches and their post-processing, and rerun on a clean clone together with runs at crossings outside the three corners, a longer offset reading and a clock-phase deck. The cases below held. Results come from the runs named in each row, every one on the extracted amplifier core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 18 14
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result so far
+   * - After slewing the output settles as one exponential, so the doublet row had no figure, and at two crossings the fit kept a 12.8 ns and a 15.0 ns term at about 1e-5 of the step, which read as a doublet ratio of 1.32 and 2.32.
+     - fails a row
+     - A 12.5 mV input step that never slews ends the settle testbench. boostn is fitted on the folding nodes and boostp on the upper folding nodes, each as a main term, a doublet and a slow common-mode trace, from two starts that must agree within 25 %. A term under the fit floor is refused.
+     - settle testbench, row doublet at every corner and crossing; pytest tails with a doublet at 0.2 and 2 times the main time constant and amplitudes of 1e-3 and 0.3 recovered within 5 %, and a 1e-5 term refused
+     - met, doublet_ratio 0.229 to 0.285 at the six corners, boostn 1.69 to 2.11 ns and boostp 1.55 to 2.23 ns (CI run of commit bd15308); the pytest cases pass
+   * - Each offset reading ended at the fourth p2, before the switched-capacitor CMFB had settled, and a reading at the twelfth p2 moved by up to 38 uV.
+     - biases three rows
+     - The first reading is taken at the twelfth p2, each later one six or seven periods after the code changes, as the median of the last three p2 ends, and a reading is refused while the output common mode still moves by more than 1 mV a period. A second reading four periods later is compared with each one.
+     - offset command, settle_check_uv on every sample
+     - later reading within 4.4 uV at ss, 1.4 uV at tt and 1.1 uV at ff over all 90 samples (CI run of commit bd15308)
+   * - The trim DAC stepped 0.58 mV a code (±8.7 mV) against about 0.8 mV (±12 mV).
+     - misses a block requirement
+     - The DAC's unit sources went from 2.2 um to 3.1 um, for 1.55 uA a unit at 4 uA of reference.
+     - offset command, own rows dac_step (0.6 to 1.0 mV) and dac_span (at least 10 mV) at every corner and sample
+     - met, 0.72 to 0.86 mV a code and 10.8 to 12.9 mV each way over the 90 samples (CI run of commit bd15308)
+   * - The noise row had 3 % margin on schematics (126.1 uV at ff and 85 C), and the drawn core adds capacitance at the amplifier inputs and folding nodes.
+     - risk to a row
+     - The folding nodes were raised from 0.22 V to 0.27 V at ff and 85 C through the vcn divider resistor, which keeps the sinks' excess noise down.
+     - noise command on the extracted core at every corner and crossing
+     - met, 123.7 uV at ff and 85 C, 4.8 % under the limit and short of the 5 % aimed for (CI run of commit bd15308); 125.1 uV at the ff crossing with 1.7 V, 85 C and low R and C (make crossings)
+   * - startup and biasramp read device currents inside kirb_ota by instance name, and the extracted netlist is flat and renamed.
+     - blocks two rows
+     - Both testbenches read the bias branches of kirb_bias, the boost outputs' common mode against vcn and vcp, and the folding level and cmc against their references, all outside the drawn core.
+     - startup and biasramp testbenches on the extracted core
+     - met, startup_cm 4.9 mV and startup_bias 6.0 % worst, both at ss (CI run of commit bd15308)
+   * - benches/p2hold.cir repeats the top level's wiring by hand, so a change to kirb.spice would not reach the loops and noise testbenches.
+     - silent divergence
+     - A pytest case compares the two netlists net for net, apart from the probes.
+     - tests/test_p2hold.py
+     - passes, and its cases with swapped nets, a probe in the wrong loop and a missing block are found
+   * - The pending list named three planted faults, and four are needed.
+     - omission
+     - Three faults are planted: crossed CMFB refresh references, the p2 release detector fed from p1, and a p-side cascode gated from the n-side boost output in the layout. The fourth moves a model figure and comes with the model.
+     - [[fault]] entries in signoff/kirb.toml and signoff/kirb_ota.toml
+     - each of the three fails its row or check: function_tt 2.44 %FS, settle 0.34 % at ff and 85 C, and an LVS mismatch on the cascode's gate (CI run of commit bd15308)
+   * - The crossings of slow and hot, fast and cold, fast and hot at 1.7 V, and passives opposite to transistors had not been run.
+     - open
+     - ``make crossings`` runs the stage, settle, gain, loops, noise, biasramp and offset testbenches at five crossings with two mismatch samples.
+     - make crossings, figures in the README
+     - every row met at the five crossings (make crossings on the design of commit bd15308), noise 125.1 uV worst at ff, 1.7 V, 85 C with low R and C; settle_70ns (stretch) missed at both crossings with high R and C; two of ten mismatch samples give no figure for one testbench, listed as pending

@@ -18,9 +18,40 @@ KIRB is a fully differential switched-capacitor gain stage for the shared readou
 
 In p1 the bottom plates of Cs track the input, the top plates sit at vcmi and the outputs are shorted together. p1e opens the top-plate switches about 1 ns before p1 opens the input switches, so the charge that is held does not depend on the signal. In p2 the bottom plates are shorted together and the charge of Cs moves onto Cf, so voutp − voutn = +4 (vinp − vinn). The ADC samples the output at the end of p2.
 
+## Results
+
+Figures from `signoff run signoff/kirb.toml` in the CI run of commit bd15308, at the three corners of the specification: tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks. Every row simulates kirb_ota with both boost amplifiers from its extracted netlist and the other blocks from their schematics, which have no layout. The verdict was SIGNOFF OPEN, with only model_agreement failing.
+
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt | ≤ 0.5 %FS | 0.0015 %FS | tt | extracted core | met |
+| function | ≤ 0.5 %FS | 0.0054 %FS | ss | extracted core | met |
+| function_incm (0.5, 1.1, 1.3 V input common mode) | ≤ 0.5 %FS | 0.0065 %FS | ss, 1.1 V | extracted core | met |
+| settle: a 1.0 V differential output step within 0.05 % of its final value 90 ns after p2 opens | ≤ 0.05 % | 0.0293 % | ss, 85 C | extracted core | met |
+| settle_70ns (stretch) | ≤ 0.05 % | 0.163 % | ss, 85 C | extracted core | missed, 0.060 % at tt and 85 C |
+| doublet | ≤ 1.0 | 0.285 | ss, −20 C | extracted core | met |
+| gain | ≥ 85 dB | 105.2 dB | ss, −20 C | extracted core | met |
+| phase_margin | ≥ 60° | 88.1° | ff, 85 C | extracted core | met |
+| cm_phase_margin | ≥ 45° | 80.6° | ss, −20 C | extracted core | met |
+| boost_phase_margin | ≥ 45° | 57.9° | ff, −20 C | extracted core | met |
+| startup_cm | ≤ 25 mV | 4.9 mV | ss | extracted core | met |
+| startup_bias | ≤ 20 % | 6.0 % | ss | extracted core | met |
+| noise (85 C) | ≤ 130 uV | 123.7 uV | ff | extracted core | met |
+| offset_trimmed (30 samples) | ≤ 0.6 mV | 0.44 mV | ss, sample 6 | extracted core | met |
+| offset_corner (30 samples) | ≤ 2.5 mV | 0.79 mV | ss, sample 23 | extracted core | met |
+| offset_untrimmed (stretch) | reported | 0.62 mV (tt, sample 1); 0.016 to 4.7 mV over the 90 samples | | extracted core | reported |
+| power | ≤ 2.5 mW | 1.89 mW | tt | extracted core | met |
+| settle_final (own row) | 1.0 V ± 1 % | 0.99996 to 1.0000 V | | extracted core | met |
+| dac_step (own row, 90 samples) | 0.6 to 1.0 mV | 0.72 to 0.86 mV | tt, sample 24 | extracted core | met |
+| dac_span (own row, 90 samples) | ≥ 10 mV | 10.8 to 12.9 mV | tt, sample 24 | extracted core | met |
+| model_agreement | ≤ 0.02 %FS | | | | open, no model yet |
+| model_sndr (stretch) | ≥ 58 dB | | | | open, no model yet |
+
+The noise row holds 4.8 % under its limit at ff and 85 C, short of the 5 % aimed for. Its kT/C term is 92.6 uV there, with 2.68 pF of top-plate capacitance, and the amplifier adds 82.0 uV.
+
 ## Amplifier
 
-The PMOS pair (eight 25 um fingers a side at L = 0.25 um) takes 400 uA from its tail and folds into NMOS sinks of 400 uA a side, so neither cascode turns off while the pair slews. The PMOS sources carry 200 uA a side. kirb_boostn holds the folding nodes at 0.23 V through the NMOS cascode gates, and kirb_boostp holds the upper folding nodes at vdd − 0.21 V through the PMOS cascode gates. Each boost amplifier is a small folded cascode with its own common-mode loop and a MIM capacitor on each output that sets its unity-gain frequency near 100 MHz. A switched-capacitor CMFB drives 40 % of the sink current through cmc. Each output carries 2 pF of MIM inside the macro, which trades spare settling time for a lower noise bandwidth.
+The PMOS pair (200 um a side at L = 0.25 um, drawn as 32 fingers of 6.25 um) takes 400 uA from its tail and folds into NMOS sinks of 400 uA a side, so neither cascode turns off while the pair slews. The PMOS sources carry 200 uA a side. kirb_boostn holds the folding nodes near 0.26 V through the NMOS cascode gates, and kirb_boostp holds the upper folding nodes at vdd − 0.21 V through the PMOS cascode gates. Each boost amplifier is a small folded cascode with its own common-mode loop and a MIM capacitor on each output that sets its unity-gain frequency between 50 and 100 MHz. A switched-capacitor CMFB drives 40 % of the sink current through cmc. Each output carries 2 pF of MIM inside the macro, which trades spare settling time for a lower noise bandwidth.
 
 | Block | Current (operating point of benches/p2hold.cir at tt, 27 C, commit 6d075e3) |
 |---|---|
@@ -28,66 +59,89 @@ The PMOS pair (eight 25 um fingers a side at L = 0.25 um) takes 400 uA from its 
 | kirb_boostn | 37 uA |
 | kirb_boostp | 50 uA |
 | kirb_bias (with iref, the vcmo divider and the DAC reference) | 130 uA |
-| whole stage, clocks running (stage testbench at tt, commit 15d597e) | 1.02 mA, 1.84 mW |
+| whole stage, clocks running (stage testbench at tt, the CI run of commit bd15308) | 1.05 mA, 1.89 mW |
 
-kirb_bias mirrors iref into replicas of every bias line. vbp and vbn are low-voltage cascode diodes whose cascodes hold a replica folding node at the level of the real one. vcp and vcn come from a diode on a res_high_po resistor of 0.22 V, and vcmi from a replica of one pair finger's Vsg below a 0.37 V drop, so the tail keeps 0.31 to 0.39 V over the corners (gain testbench, signoff run on commit 15d597e). The vbn and vbp diodes, which set the sink and source currents, are 15 um and 20 um wide, because narrower devices carry up to 11 % more or less current per micron than the wide ones they copy (a single-device width sweep at tt and 27 C, run outside the testbenches).
+kirb_bias mirrors iref into replicas of every bias line. vbp and vbn are low-voltage cascode diodes whose cascodes hold a replica folding node at the level of the real one. vcp comes from a diode on a res_high_po resistor of 0.22 V and vcn from one of 33.8 kΩ, which puts the folding nodes at 0.26 to 0.27 V and keeps the sinks clear of triode, where their noise rises. vcmi comes from a replica of one pair finger's Vsg below a 0.37 V drop, so the tail keeps 0.31 to 0.39 V over the corners (gain testbench, the CI run of commit bd15308). The vbp diode and the branches that copy it are drawn in 10 um fingers, the finger width of the drawn sources and tail, because a 10 um pfet at L = 1 um carries 6 % more current per micron than a 200 um one. The vbn diode is 15 um wide against the 10 um fingers of the sinks, which differ by 0.3 % per micron (single-device width checks at tt and 27 C, run outside the testbenches).
 
-## Results
+## Layout
 
-Figures from `signoff run signoff/kirb.toml` on commit 15d597e, every block simulated from its schematic (no layout yet), at the three corners of the specification: tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks. The verdict was SIGNOFF OPEN.
+![kirb_ota layout](doc/kirb_ota_layout.png)
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_tt | ≤ 0.5 %FS | 0.0017 %FS | tt | met |
-| function | ≤ 0.5 %FS | 0.0043 %FS | ss | met |
-| function_incm (0.5, 1.1, 1.3 V input common mode) | ≤ 0.5 %FS | 0.0073 %FS | ss, 1.1 V | met |
-| settle (90 ns) | ≤ 0.05 % | 0.0195 % | ss, 85 C | met |
-| settle_70ns (stretch) | ≤ 0.05 % | 0.127 % | ss, 85 C | missed, 0.049 % at tt and 85 C |
-| doublet | ≤ 1.0 | not measured | | open |
-| gain | ≥ 85 dB | 107.8 dB | ff, 85 C | met |
-| phase_margin | ≥ 60° | 87.2° | ff, 85 C | met |
-| cm_phase_margin | ≥ 45° | 78.8° | ss, −20 C | met |
-| boost_phase_margin | ≥ 45° | 56.5° | ff, −20 C | met |
-| startup_cm | ≤ 25 mV | 4.7 mV | ff | met |
-| startup_bias | ≤ 20 % | 12.5 % | ff | met |
-| noise (85 C) | ≤ 130 uV | 126.1 uV | ff | met |
-| offset_trimmed (30 samples) | ≤ 0.6 mV | 0.32 mV | ff, sample 22 | met |
-| offset_corner (30 samples) | ≤ 2.5 mV | 0.88 mV | ss, sample 20 | met |
-| offset_untrimmed (stretch) | reported | 1.32 mV (tt, sample 1); 0.075 to 4.6 mV over the 90 samples | | reported |
-| power | ≤ 2.5 mW | 1.84 mW | tt | met |
-| settle_final (own row) | 1.0 V ± 1 % | 0.99996 to 1.0000 V | | met |
-| model_agreement | ≤ 0.02 %FS | | | open, no model yet |
-| model_sndr (stretch) | ≥ 58 dB | | | open, no model yet |
+kirb_ota is drawn flat with both boost amplifiers, 90 um by 317 um (28 885 um²), by layout/kirb_ota.tcl, a Magic script that places the PDK's device generators and MIM capacitors in rows across a vertical axis and wires them by hand. Gate tracks run above each row and source, drain and bulk tracks below it, on met3, and every net has a met4 column in the channels on either side of the devices. `make layout` writes build/gds/kirb_ota.gds, and `make layout-png` draws the picture above with KLayout.
 
-The settling tail is a single exponential down to 1e-8 of the step, with a main time constant of 6.4 ns at ff and −20 C, 6.9 ns at tt and −20 C and 9.5 ns at ss and 85 C, so the two-exponential fit finds no doublet to report. `signoff/pending` lists every open item with its reason.
+- The input pair is two rows of eight four-finger units in the order ABBA ABBA over BAAB BAAB, a common centroid in both directions, with a dummy finger at each end of each row.
+- Sources and tail are interdigitated in units of two 10 um fingers, and the sinks and common-mode steering devices of both sides in two mirrored rows of two-finger units. The cascodes of the two sides sit in the order p n n p.
+- foldp and foldn, and outp and outn, run in columns mirrored about the axis. The tail column runs between each input column and the folding and output columns of its side, and tail tracks shield the pair's gate tracks, because coupling from an input to its own output adds to Cf unequally (see doc/failures.md).
+- Every port is labelled on met4 in the top cell.
+
+`signoff run signoff/kirb_ota.toml` judges the core alone: DRC with the PDK's KLayout deck and with Magic's full rules, LVS with netgen, a capacitance-only extraction, and the gain row on the extracted core at tt, ss and ff. In the CI run of commit bd15308 it passed every check (SIGNOFF PASS), with a gain of 119.6 dB at tt, 105.2 dB at ss and 110.9 dB at ff against 85 dB. Its fault check plants a p-side cascode gated from the n-side boost output and sees LVS fail.
+
+Every row of the stage runs on this extracted core. `make extract` takes the netlist from `signoff extract` and joins the fingers of each transistor (kirb/netlist.py) into one instance with m and mult set to the finger count and the mean source and drain areas, so the totals are kept and the PDK's mismatch sees the whole gate area. The stage testbench at tt gives the same error and offset on the joined netlist as on the per-finger one in a third of the CPU time.
+
+## Doublet
+
+The output shows the boosting doublet hardly at all, so the settle testbench ends with a +12.5 mV and a −12.5 mV input step, which never slew. Half the difference of the two responses keeps the step and cancels the slow trace of the common-mode loops that the drawn core's asymmetry leaves on every difference signal. boostn's doublet is fitted on the folding nodes (foldp − foldn) and boostp's on the upper folding nodes (upp − upn), each as a main term, a doublet and a slow term, from two starts 1 ns apart that must agree within 25 %. The boostp fit holds boostn's time constant and ringing, because boostn's doublet also reaches the upper folding nodes. tau_doublet is the slower of the two, and the main time constant comes from the tail of the full-scale step. The boost loops' unity-gain frequencies come from the loops testbench of the same run.
+
+| Corner | tau_main | boostn doublet | 1/(2π f) of boostn | boostp doublet | 1/(2π f) of boostp | doublet_ratio |
+|---|---|---|---|---|---|---|
+| tt, −20 C | 6.99 ns | 1.69 ns | 1.74 ns | 1.69 ns | 2.32 ns | 0.242 |
+| tt, 85 C | 8.83 ns | 2.06 ns | 2.30 ns | 2.17 ns | 2.93 ns | 0.245 |
+| ss, −20 C | 7.79 ns | 1.70 ns | 1.87 ns | 2.22 ns | 2.59 ns | 0.285 |
+| ss, 85 C | 9.75 ns | 2.05 ns | 2.43 ns | 2.23 ns | 3.14 ns | 0.229 |
+| ff, −20 C | 6.45 ns | 1.74 ns | 1.65 ns | 1.55 ns | 2.19 ns | 0.270 |
+| ff, 85 C | 8.12 ns | 2.11 ns | 2.23 ns | 2.14 ns | 2.85 ns | 0.263 |
+
+boostn's doublet lies at 0.84 to 1.06 times 1/(2π f) of its loop. boostp's lies at 0.71 to 0.86 times it, because boostp has 76 to 79° of margin, so its closed-loop pole sits above its unity-gain frequency.
+
+## Offset trim
+
+Production test trims the offset once at 27 C and 1.8 V from two readings of the shorted-input output, at code 0 and at code 15. The code is the nearest to cancelling the first reading along the measured step. The offset command reads the differential output as the median of the last three p2 ends, first after twelve periods and then six or seven periods after each code change, and refuses a reading while the output common mode still moves by more than 1 mV a period. Each sample also reads the output again four periods later. In the CI run of commit bd15308 that later reading agreed within 4.4 uV (ss), 1.4 uV (tt) and 1.1 uV (ff) at every corner. The DAC steps 0.72 to 0.86 mV a code and spans 10.8 to 12.9 mV each way over the 90 samples.
+
+## Crossings
+
+`make crossings` runs the stage, settle, gain, loops, noise, biasramp and offset testbenches once at five crossings outside the sign-off corners, with two mismatch samples, and writes build/crossings-NAME.log. The figures below are the nominal runs of `make crossings` on the design of commit bd15308, except the offset columns, which give the range over the two samples.
+
+| Crossing | function (%FS) | settle 90 ns (%) | settle 70 ns (%) | doublet_ratio | gain (dB) | phase margin (°) | boost margin (°) | noise (uV) | bias error (%) | trimmed offset (mV) | corner offset (mV) | DAC step (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.7 V, 85 C, high R and C | 0.0049 | 0.0293 | 0.163 | 0.229 | 109.5 | 89.9 | 62.8 | 109.7 | 2.8 | 0.02 to 0.19 | 0.06 to 0.34 | 0.83 to 0.84 |
+| ff, 1.9 V, −20 C, low R and C | 0.0011 | 0.0002 | 0.003 | 0.270 | 121.3 | 88.5 | 57.9 | 101.4 | 2.7 | 0.16 to 0.23 | 0.08 to 0.08 | 0.83 to 0.84 |
+| ff, 1.7 V, 85 C, low R and C | 0.0027 | 0.0058 | 0.047 | 0.271 | 106.1 | 88.2 | 60.3 | 125.1 | 2.2 | 0.16 to 0.23 | 0.29 to 0.40 | 0.83 to 0.84 |
+| ff, 1.7 V, 85 C, high R and C | 0.0048 | 0.0341 | 0.180 | 0.230 | 113.5 | 89.1 | 65.2 | 108.2 | 2.2 | 0.02 to 0.20 | 0.00 to 0.36 | 0.81 to 0.82 |
+| ss, 1.7 V, −20 C, low R and C | 0.0040 | 0.0003 | 0.005 | 0.316 | 107.4 | 90.2 | 55.2 | 106.7 | 5.0 | 0.22 to 0.39 | 0.08 to 0.30 | 0.84 to 0.85 |
+
+Every row that the sign-off corners hold is met at the crossings. The 70 ns stretch row is missed at both crossings with high R and C, as at ss and 85 C, and the noise row keeps 3.8 % margin at ff, 1.7 V, 85 C with low R and C. Two of the ten mismatch samples give no figure for one testbench. At ff, 1.9 V, −20 C sample 1 the p2-held operating point of the loops testbench sits 130 mV above vcmo, so that testbench refuses it, and at ff, 1.7 V, 85 C with high R and C sample 2 the boostp doublet fit is refused, because a slow differential term near three main time constants sits at the edge of its range. Both are listed in `signoff/pending`.
+
+`signoff/pending` lists every open item with its reason.
 
 ## Set-up
 
-The tools are those of the machine image: ngspice 45 with libngspice, Magic, Netgen, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not contain. Python needs numpy, scipy and pytest (`python3 -m pip install -r requirements.txt`).
+The tools are those of the machine image: ngspice 45 with libngspice, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not contain. Python needs numpy, scipy and pytest (`python3 -m pip install -r requirements.txt`).
 
 ```
 make sim     # the stage testbench at the typical corner
-make test    # the measurement and trim code's tests
+make test    # the measurement, netlist and trim code's tests
 ```
 
-`make signoff` runs `signoff run signoff/kirb.toml`, every row at every corner. On this machine `.ci/run` on a clean clone of commit d07c3e4, with an empty HOME, took 303 s wall and 38 CPU minutes on 8 cores, most of it in the 90 offset samples. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
+`make` builds the layout and the extracted netlist, which every bench needs. `make signoff` runs `signoff run signoff/kirb.toml`, every row at every corner. On this machine `.ci/run` on a clean clone of commit bd15308, with an empty HOME, took 1528 s wall and 169 CPU minutes on 8 cores, most of it in the 90 offset samples. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
 ## Testbenches
 
-Every testbench feeds the inputs through 2 kΩ with 1 ns edges, runs the clocks with 95 ns phases in 200 ns, and loads each output with 1 pF. CPU time is one run at tt on this machine (ngspice 45, one thread), measured with `/usr/bin/time` on the run folders of a sign-off run: stage and settle on commit 15d597e, offset (tt, sample 1) on commit d07c3e4, the others on commit 6d075e3 (their decks have not changed since; one bias decoupling capacitor has).
+Every testbench feeds the inputs through 2 kΩ with 1 ns edges, runs the clocks with 95 ns phases in 200 ns, and loads each output with 1 pF. Every run uses KLU, the sparse solver. The time a run is the mean wall time of its run folders in the CI run of commit bd15308, where eight single-threaded runs shared the 8 cores.
 
-| Testbench | Stimulus | Figures | CPU time a run |
+| Testbench | Stimulus | Figures | Time a run |
 |---|---|---|---|
-| stage | input staircase of ±0.175 V differential, eight levels | error_pct, power_mw | 18 s |
-| settle | +1.0 V and −1.0 V output steps and a full-scale step, each with p2 stretched to 500 ns | error_pct, error70_pct, final_v, tau_main_ns, and tau_doublet_ns and doublet_ratio when a doublet is resolved | 39 s |
-| gain | amplifier alone with DC output servos, outputs at −1.0 to +1.0 V differential | dc_db (within ±0.7 V), dc_step_db (at ±1.0 V), tail_vsd | 10 s |
-| loops | p2 held, Tian probes on the main, common-mode and both boost loops | pm_deg, ugf_mhz, cm_pm_deg, boost_pm_deg | 20 s |
-| biasramp | supply ramp over 50 us with clocks held in p1, then en low for 2 us | bias_error_pct | 6 s |
-| startup | supply ramp over 5 us with clocks running, then en low for 1 us | cm_error_mv, bias_error_pct | 37 s |
-| noise | p2 held, .noise from 1 kHz to 1 GHz, and the top-plate capacitance measured with p1e open | input_uv, amplifier_uv, ktc_uv | 7 s |
-| offset | one ngspice session a mismatch sample: two readings, the trim code, then the corner reading | untrimmed_mv, trimmed_mv, corner_mv | 18 s a sample |
+| stage | input staircase of ±0.175 V differential, eight levels | error_pct, power_mw | 54 s |
+| settle | +1.0 V and −1.0 V output steps, a full-scale step and ±12.5 mV input steps, each with p2 stretched to 500 ns | error_pct, error70_pct, final_v, tau_main_ns, boostn_doublet_ns, boostp_doublet_ns, tau_doublet_ns, doublet_ratio | 150 s |
+| gain | amplifier alone with DC output servos, outputs at −1.0 to +1.0 V differential | dc_db (within ±0.7 V), dc_step_db (at ±1.0 V), tail_vsd | 11 s |
+| loops | p2 held, Tian probes on the main, common-mode and both boost loops | pm_deg, ugf_mhz, cm_pm_deg, boost_pm_deg, boostn_ugf_mhz, boostp_ugf_mhz | 21 s |
+| biasramp | supply ramp over 50 us with clocks held in p1, then en low for 2 us | bias_error_pct | 10 s |
+| startup | supply ramp over 5 us with clocks running, then en low for 1 us | cm_error_mv, bias_error_pct | 76 s |
+| noise | p2 held, .noise from 1 kHz to 1 GHz, and the top-plate capacitance measured with p1e open | input_uv, amplifier_uv, ktc_uv | 14 s |
+| offset | one ngspice session a mismatch sample: two trim readings, the trim code and its check, then the corner reading and its check | untrimmed_mv, trimmed_mv, corner_mv, code, dac_step_mv, dac_span_mv, settle_check_uv | 83 s a sample |
 
 The p2-held testbenches (loops, noise) tie each amplifier input to vcmi through 100 MΩ and a bench source of vcmi − vcmo, and give no figure when the output common mode is more than 20 mV from vcmo or the input common mode more than 20 mV from vcmi.
+
+startup and biasramp judge start-up from outside the drawn core: the bias branches of kirb_bias, the boost outputs' common mode against vcn and vcp, and, in startup, the folding level against its replica and cmc against cmref.
 
 Two decks run outside CI. `make ramp20` ramps the supply over 20 us with the clocks running; on commit 6d075e3 at tt the output common mode was 3.1 mV from vcmo 1 us after the ramp and 2.4 mV after 4 us. `make gamma` gives the excess noise factor of a sink and a pair finger at 85 C; on the same commit it gave 2.24 for the sink (L = 2 um at 0.23 V) and 0.83 for the pair finger.
 
@@ -96,8 +150,9 @@ Two decks run outside CI. `make ramp20` ramps the supply over 20 us with the clo
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file; kirb.spice is the top |
-| benches/ | ngspice testbenches and the commands for noise and offset |
-| kirb/ | measurement code, the production trim routine and the ngspice session |
-| tests/ | pytest tests; own inputs in tests/cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| layout/ | the Magic script that draws kirb_ota |
+| benches/ | ngspice testbenches, the commands for noise and offset, and the crossings configuration |
+| kirb/ | measurement code, the production trim routine, the ngspice session and the finger joining for extracted netlists |
+| tests/ | pytest tests; own inputs in tests/cases, planted faults in tests/faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, design failures and the layout picture with its script |

@@ -64,4 +64,4 @@ The drawn core raises the kT/C term through the top-plate capacitance and the am
 
 ## CI over 30 minutes
 
-With the offset reading moved after the common mode settles, the settle testbench's second small step and the drawn core, `.ci/run` on a clean clone of commit 3d4cb94 took 1821 s wall on 8 cores, of which 1359 s were the specification rows and 8416 s of run time went to the 90 offset samples. Shorter waits in the offset command (a first reading after nine periods, four to five periods after a code change) failed the command's own common-mode check in every sample at tt and ff, and a coarser time step saved nothing. Every simulation of the stage now uses KLU, the sparse solver, which is about 12 % faster on the extracted stage with readings within 1 uV.
+With the offset reading moved after the common mode settles, the settle testbench's second small step and the drawn core, `.ci/run` on a clean clone of commit 3d4cb94 took 1821 s wall on 8 cores, of which 1359 s were the specification rows and 8416 s of run time went to the 90 offset samples. Shorter waits in the offset command (a first reading after nine periods, four to five periods after a code change) failed the command's own common-mode check in every sample at tt and ff, and a coarser time step saved nothing. Every simulation of the stage now uses KLU, the sparse solver, which is about 12 % faster on the extracted stage with readings within 1 uV. ngspice runs no .noise under KLU, so the noise command selects its default solver again.
