@@ -32,7 +32,7 @@ On the −20 C tail of a first cut (not committed) the two-exponential fit retur
 
 ## Boostp doublet lost in a common-mode trace
 
-On the extracted core the boostp fit on its outputs (bpp − bpn) was refused at every corner, with an rms misfit of 0.064. Every difference signal of the drawn core carries a slow term of 23 to 30 ns from the common-mode loops, at 1e-4 to 3e-4 of the main term and about 40 times larger than on the schematic, and the free doublet term locked onto it. boostn's ringing doublet also reaches the boostp nets through the outputs, within 10 % of boostp's own time constant, and the boost outputs couple about 10 fF to each other in the layout. The fit now carries a slow term, which must stay below 1e-3 of the main term, boostp is fitted on the upper folding nodes (upp − upn) that it holds, and its fit holds boostn's time constant and ringing with free amplitude. Both loops give a doublet at every corner, and the two starts agree within 5.3 % (settle testbench on the extracted core).
+On the extracted core the boostp fit on its outputs (bpp − bpn) was refused at every corner, with an rms misfit of 0.064. Every difference signal of the drawn core carries a slow term of 23 to 30 ns from the common-mode loops, at 1e-4 to 3e-4 of the main term and about 40 times larger than on the schematic, and the free doublet term locked onto it. boostn's ringing doublet also reaches the boostp nets through the outputs, within 10 % of boostp's own time constant, and the boost outputs couple about 10 fF to each other in the layout. The fit now carries a slow term, which must stay below 1e-3 of the main term, boostp is fitted on the upper folding nodes (upp − upn) that it holds, and its fit holds boostn's time constant and ringing with free amplitude. Both loops give a doublet at every corner, with doublet_ratio 0.229 to 0.285 (CI run of commit bd15308).
 
 ## Output branches in the held sampling state
 
@@ -44,23 +44,23 @@ The stage and settle testbenches began measuring three periods after the first o
 
 ## Closed-loop gain raised by input-to-output coupling
 
-The first drawn core ran its input columns beside the folding and output columns of the same side. Extraction put 0.37 fF from inp to outp and 0.26 fF from inn to outn, which acts as extra feedback capacitance of unequal size on the two sides. The settling step then ended at 1.0006 V and the stage error was 0.033 %FS at tt against 0.002 %FS on the schematic (settle and stage testbenches on the extracted core of commit dacdc21). The tail column now runs between each input column and its folding and output columns, tail tracks shield the pair's gate tracks from the neighbouring rows, and both gate tracks reach the outermost gate contact, so the two inputs see mirrored surroundings. The coupling is now 2 aF a side and the stage error 0.0014 %FS at tt, with the settling step at 0.99998 V (stage and settle testbenches on the extracted core).
+The first drawn core ran its input columns beside the folding and output columns of the same side. Extraction put 0.37 fF from inp to outp and 0.26 fF from inn to outn, which acts as extra feedback capacitance of unequal size on the two sides. The settling step then ended at 1.0006 V and the stage error was 0.033 %FS at tt against 0.002 %FS on the schematic (settle and stage testbenches on the extracted core of commit dacdc21). The tail column now runs between each input column and its folding and output columns, tail tracks shield the pair's gate tracks from the neighbouring rows, and both gate tracks reach the outermost gate contact, so the two inputs see mirrored surroundings. The coupling is now 2 aF a side (extraction of commit 3d4cb94's layout) and the stage error 0.0015 %FS at tt, with the settling step at 0.99998 V at tt and 85 C (CI run of commit a0cea1a).
 
 ## Extracted netlist too slow for CI
 
-Magic extracts every finger as its own transistor, 310 in kirb_ota against 78 on the schematic, and the stage testbench took 110 CPU s at tt on the extracted core against 31 s on the schematic. The offset command took 198 CPU s a sample at ss, which put the 90 offset samples alone past the 30 minutes allowed for CI on 8 cores. Magic's own `ext2spice merge aggressive` joins the fingers, but it wrote source and drain areas that were not the totals of the fingers (a cascode's drain area grew eightfold on one side and shrank to a quarter on the other), which moved the stage offset by 25 uV. kirb/netlist.py now joins the fingers of the extracted netlist into one instance with m and mult, with the mean areas and perimeters, so the totals are kept and the kit's mismatch sees the whole gate area. The stage testbench at tt gives the same error (0.00143 %FS) and offset (−0.12 uV) as the per-finger netlist in 35 CPU s, and the offset command takes 71 CPU s a sample at ss.
+Magic extracts every finger as its own transistor, 310 in kirb_ota against 78 on the schematic, and the stage testbench took 110 CPU s at tt on the extracted core against 31 s on the schematic. The offset command took 198 CPU s a sample at ss, which put the 90 offset samples alone past the 30 minutes allowed for CI on 8 cores. Magic's own `ext2spice merge aggressive` joins the fingers, but it wrote source and drain areas that were not the totals of the fingers (a cascode's drain area grew eightfold on one side and shrank to a quarter on the other), which moved the stage offset by 25 uV. kirb/netlist.py now joins the fingers of the extracted netlist into one instance with m and mult, with the mean areas and perimeters, so the totals are kept and the kit's mismatch sees the whole gate area. The stage testbench at tt gives the same error (0.00143 %FS) and offset (−0.12 uV) as the per-finger netlist in 35 CPU s, and the offset command takes 71 CPU s a sample at ss (copies of one stage run folder timed with /usr/bin/time, and a two-sample offset run, on the tree committed as 3d4cb94 before its bias change).
 
 ## Output common mode shifted by finger width
 
-On the extracted core the output common mode sat 11 mV above vcmo at the end of p2 at tt, against 3 mV below on the schematic, and up to 20 mV above in mismatch samples, where the offset command refuses a reading. Removing every parasitic capacitor left the shift as it was, so the devices themselves differed. The schematic drew the sources and the tail as 200 um devices, while the layout draws them in 10 um fingers, and a 10 um pfet at L = 1 um carries 6 % more current per micron than a 200 um one at the same gate voltage (a single-device width check at tt and 27 C). The vbp replica, 20 um wide, sat between the two. The extra 24 uA into each folding node had to be taken by the common-mode steering devices, which moved cmc, and with it the output common mode, by about 12 mV. The vbp diode and the bias branches it feeds are now drawn in 10 um fingers, and the schematic's sources and tail carry the drawn finger width. The output common mode is now 3 mV above vcmo at tt (stage testbench on the extracted core).
+On the extracted core the output common mode sat 11 mV above vcmo at the end of p2 at tt, against 3 mV below on the schematic, and up to 20 mV above in mismatch samples, where the offset command refuses a reading. Removing every parasitic capacitor left the shift as it was, so the devices themselves differed. The schematic drew the sources and the tail as 200 um devices, while the layout draws them in 10 um fingers, and a 10 um pfet at L = 1 um carries 6 % more current per micron than a 200 um one at the same gate voltage (a single-device width check at tt and 27 C). The vbp replica, 20 um wide, sat between the two. The extra 24 uA into each folding node had to be taken by the common-mode steering devices, which moved cmc, and with it the output common mode, by about 12 mV. The vbp diode and the bias branches it feeds are now drawn in 10 um fingers, and the schematic's sources and tail carry the drawn finger width. The output common mode is now 3 mV above vcmo at the end of each p2 at tt (stage testbench, CI run of commit a0cea1a).
 
 ## Phase margin read as 449°
 
-On the extracted core the loops testbench printed pm_deg = 449 at one corner. The loop gain had a low-frequency pole in the right half plane, so its phase started from a sign flip and the unwrapped phase at unity gain lay a full turn above the true value of about 89°. The phase is now referred to the last point where the loop gain is still at least 10 and wrapped into (−360°, 0°], and test cases with a slow right-half-plane pole and a sign flip keep the margin right.
+On the first extracted core (not committed) the loops testbench printed pm_deg = 449 at one corner. The loop gain had a low-frequency pole in the right half plane, so its phase started from a sign flip and the unwrapped phase at unity gain lay a full turn above the true value of about 89°. The phase is now referred to the last point where the loop gain is still at least 10 and wrapped into (−360°, 0°], and test cases with a slow right-half-plane pole and a sign flip keep the margin right.
 
 ## Noise margin after extraction
 
-The drawn core raises the kT/C term through the top-plate capacitance and the amplifier term through 1/β. On the schematic the noise row read 126.1 uV at ff and 85 C against 130 uV. The sinks and the common-mode steering devices gave about 60 uV rms of the amplifier's input-referred noise at ff and 85 C, and their excess noise factor rises steeply as the folding nodes fall towards triode. The vcn divider resistor went from L = 25.4 um to 32 um, which raises the folding nodes from 0.22 V to 0.27 V at ff and 85 C, and the row reads 123.7 uV there on the extracted core. A longer resistor (L = 36 um) gained only 0.3 uV more and slowed settling and the boost loops at ss and 85 C, so it was not kept.
+The drawn core raises the kT/C term through the top-plate capacitance and the amplifier term through 1/β. On the schematic the noise row read 126.1 uV at ff and 85 C against 130 uV. The sinks and the common-mode steering devices gave about 60 uV rms of the amplifier's input-referred noise at ff and 85 C, and their excess noise factor rises steeply as the folding nodes fall towards triode. The vcn divider resistor went from L = 25.4 um to 32 um (commit dacdc21), which raises the folding nodes from 0.22 V to 0.27 V at ff and 85 C, and the row reads 123.7 uV there on the extracted core (CI run of commit bd15308). A longer resistor (L = 36 um) gained only 0.3 uV more and slowed settling and the boost loops at ss and 85 C, so it was not kept.
 
 ## CI over 30 minutes
 
