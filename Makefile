@@ -2,7 +2,7 @@ CONFIG := signoff/kirb.toml
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all sim test signoff ramp20 gamma crossings clean layout extract layout-png
+.PHONY: all sim test signoff ramp20 gamma crossings characterize plots trim-yield clean layout extract layout-png
 
 all: extract
 
@@ -47,6 +47,26 @@ crossings: all
 			--corner $${crossing%%:*} --at temp=$${crossing##*:} --out build/crossings/$${crossing%%:*} \
 			> build/crossings-$${crossing%%:*}.log 2>&1 || { echo "crossings: $${crossing%%:*} missed a row"; status=1; }; \
 	done; exit $$status
+
+# datasheet figures that no row gates, at the three corners, with the trim DAC swept at tt only
+DATASHEET_BENCHES := clocks powerup enable
+
+characterize: all
+	mkdir -p build/characterize
+	status=0; for corner in tt ss ff; do \
+		benches="$(DATASHEET_BENCHES)"; if [ $$corner = tt ]; then benches="$$benches dac"; fi; \
+		signoff sim benches/datasheet.toml $$benches -j $(JOBS) --corner $$corner --out build/characterize/$$corner \
+			> build/characterize/$$corner.log 2>&1 || { echo "characterize: a bench failed at $$corner"; status=1; }; \
+	done; exit $$status
+
+plots:
+	python3 doc/plots.py build/signoff/kirb --characterize build/characterize --out doc/plots
+
+# offset trim on model instances drawn from a sign-off run's offset samples
+RUN ?= build/signoff/kirb
+
+trim-yield:
+	python3 -m kirb.trim_yield $(RUN)
 
 clean:
 	rm -rf build

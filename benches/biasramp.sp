@@ -3,7 +3,9 @@ kirb biasramp, 50 us supply ramp with clocks held in the sampling state, then en
 .param incm=0.9
 
 vdd vdd 0 pwl(0 0 50u {vdd})
-iref vref iref 10u
+* the reference current falls to zero over the last 0.2 V below vref, as a mirror output's would, because an
+* ideal source drives iref far above the supply while the bias is off
+biref vref iref i=10u*min(1, max(0, (v(vref)-v(iref))/0.2))
 vref vref 0 pwl(0 0 50u {vdd})
 ven en 0 pwl(0 0 50u {vdd} 60u {vdd} 60.001u 0 62u 0 62.001u {vdd})
 vt4 trim4 0 0

@@ -33,10 +33,10 @@ class BenchError(RuntimeError):
     pass
 
 
-def write_deck(folder):
-    path = os.path.join(folder, "offset.sp")
+def write_deck(folder, name="offset", title="kirb offset, one mismatch sample"):
+    path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as deck:
-        deck.write("kirb offset, one mismatch sample\n")
+        deck.write(f"{title}\n")
         deck.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
         deck.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
         deck.write(f".include {os.path.join(ROOT, 'spice', 'kirb.spice')}\n")
@@ -142,6 +142,9 @@ def main():
     print(f"untrimmed_mv = {abs(measure.input_offset_mv(untrimmed)):.6g}")
     print(f"trimmed_mv = {abs(measure.input_offset_mv(trimmed)):.6g}")
     print(f"corner_mv = {abs(measure.input_offset_mv(corner)):.6g}")
+    print(f"untrimmed_signed_mv = {measure.input_offset_mv(untrimmed):.6g}")
+    print(f"trimmed_signed_mv = {measure.input_offset_mv(trimmed):.6g}")
+    print(f"corner_signed_mv = {measure.input_offset_mv(corner):.6g}")
     print(f"code = {code}")
     print(f"dac_step_mv = {measure.input_offset_mv(step):.6g}")
     print(f"dac_span_mv = {measure.input_offset_mv(step * trim.CODE_LIMIT):.6g}")

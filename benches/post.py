@@ -73,6 +73,27 @@ def odd_part(t, *signals):
     return (t[window],) + tuple(0.5 * (signal[window] - np.interp(shifted, t, signal)) for signal in signals)
 
 
+def small_step(t, vout, fold):
+    """Two-exponential fit of the output's small step, from the end of the charge transfer.
+
+    The charge transfer has ended where the folding-node difference peaks. Returns the fit, its first
+    instant and the output's final value; a second term under the fit floor raises BelowFloorError.
+    """
+    t, out, fold = odd_part(t, vout, fold)
+    head = (t >= SMALL_EDGE) & (t <= SMALL_EDGE + 10e-9)
+    fold_final = measure.value_at(t, fold, SMALL_EDGE + FINAL_AT)
+    fit_from = t[head][np.argmax(np.abs(fold[head] - fold_final))]
+    final = measure.value_at(t, out, SMALL_EDGE + FINAL_AT)
+    used = (t >= fit_from) & (t <= SMALL_EDGE + FIT_TO)
+    try:
+        fit = measure.fit_two_exponentials(t[used] - fit_from, final - out[used])
+    except measure.MeasureError as refusal:
+        if "below the fit floor" in str(refusal):
+            raise measure.BelowFloorError(str(refusal)) from None
+        raise
+    return fit, fit_from, final
+
+
 def doublet_fit(t, signal, fit_from, tau_hint, other=None):
     """One boost loop's doublet fit on the small step. Two starts must agree, and the first one's fit is returned."""
     final = measure.value_at(t, signal, SMALL_EDGE + FINAL_AT)
@@ -105,48 +126,40 @@ def settle():
     common = (outp + outn) / 2
     print(f"cm_end_v = {measure.value_at(t, common, STEP_EDGES['+1.0'] + 90e-9):.6g}")
 
-    # main loop from the full-scale step
+    # The doublet is taken from the output's response to the small steps, which never slew, as a main
+    # term and a doublet. A doublet faster than the main loop carries a few % of the step there.
     try:
-        tau_main = output_tau(t, vout, STEP_EDGES["+0.7"], finals["+0.7"])
-    except measure.MeasureError as refusal:
-        print(f"main time constant refused: {refusal}", file=sys.stderr)
+        fit, fit_from, _ = small_step(t, vout, foldp - foldn)
+    except measure.BelowFloorError as refusal:
+        print(f"no doublet on the output: {refusal}", file=sys.stderr)
         return
-    print(f"tau_main_ns = {1e9 * tau_main:.6g}")
+    print(f"tau_main_ns = {1e9 * fit.tau_main:.6g}")
+    print(f"tau_doublet_ns = {1e9 * fit.tau_doublet:.6g}")
+    print(f"doublet_share = {fit.a_doublet / (fit.a_main + fit.a_doublet):.6g}")
+    print(f"doublet_ratio = {fit.doublet_ratio:.6g}")
 
-    # The output hardly shows a doublet faster than the main loop, so each boost loop's settling is fitted
-    # on the nets it holds during the small step, which never slews: boostn on the folding nodes, boostp on
-    # the upper folding nodes. The fit starts after the peak of the folding-node difference, where the
-    # charge transfer has ended.
+    # The main loop at full swing, from the tail of the full-scale step.
+    try:
+        print(f"tau_fs_ns = {1e9 * output_tau(t, vout, STEP_EDGES['+0.7'], finals['+0.7']):.6g}")
+    except measure.MeasureError as refusal:
+        print(f"full-scale time constant refused: {refusal}", file=sys.stderr)
+
+    # Each boost loop's own doublet is fitted on the nets it holds: boostn on the folding nodes, boostp on
+    # the upper folding nodes. What remains of the common-mode loops' trace after the two steps are combined
+    # is fitted as a slow term. boostn's ringing doublet reaches the upper folding nodes through the outputs,
+    # at nearly the time constant of boostp's own, so the boostp fit holds it at boostn's time constant and
+    # ringing. These fits locate each loop's doublet and are printed when they resolve it.
     t, fold, upper = odd_part(t, foldp - foldn, upp - upn)
-    head = (t >= SMALL_EDGE) & (t <= SMALL_EDGE + 10e-9)
-    fold_final = measure.value_at(t, fold, SMALL_EDGE + FINAL_AT)
-    fit_from = t[head][np.argmax(np.abs(fold[head] - fold_final))]
-
-    # What remains of the common-mode loops' trace after the two steps are combined is fitted as a slow term.
-    # boostn's ringing doublet reaches the upper folding nodes through the outputs, at nearly the time
-    # constant of boostp's own, so the boostp fit holds it at boostn's time constant and ringing.
-    # A loop whose settling stays below the fit floor adds no doublet, but any other refusal voids the figure.
-    doublets = {}
-    resolved = True
     boostn = None
     for name, signal in (("boostn", fold), ("boostp", upper)):
         try:
-            fit = doublet_fit(t, signal, fit_from, tau_main, boostn)
-        except measure.BelowFloorError as refusal:
-            print(f"{name} doublet refused: {refusal}", file=sys.stderr)
-            continue
+            loop = doublet_fit(t, signal, fit_from, fit.tau_main, boostn)
         except measure.MeasureError as refusal:
             print(f"{name} doublet refused: {refusal}", file=sys.stderr)
-            resolved = False
             continue
         if name == "boostn":
-            boostn = fit
-        doublets[name] = fit.tau_doublet
-        print(f"{name}_doublet_ns = {1e9 * doublets[name]:.6g}")
-    if doublets and resolved:
-        tau_doublet = max(doublets.values())
-        print(f"tau_doublet_ns = {1e9 * tau_doublet:.6g}")
-        print(f"doublet_ratio = {tau_doublet / tau_main:.6g}")
+            boostn = loop
+        print(f"{name}_doublet_ns = {1e9 * loop.tau_doublet:.6g}")
 
 
 def loop_margin(name, first_plot):

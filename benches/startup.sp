@@ -3,7 +3,9 @@ kirb startup, 5 us supply ramp with clocks running, then en low for 1 us
 .param incm=0.9
 
 vdd vdd 0 pwl(0 0 5u {vdd})
-iref vref iref 10u
+* the reference current falls to zero over the last 0.2 V below vref, as a mirror output's would, because an
+* ideal source drives iref far above the supply while the bias is off
+biref vref iref i=10u*min(1, max(0, (v(vref)-v(iref))/0.2))
 vref vref 0 pwl(0 0 5u {vdd})
 ven en 0 pwl(0 0 5u {vdd} 7u {vdd} 7.001u 0 8u 0 8.001u {vdd})
 vt4 trim4 0 0

@@ -65,3 +65,27 @@ The drawn core raises the kT/C term through the top-plate capacitance and the am
 ## CI over 30 minutes
 
 With the offset reading moved after the common mode settles, the settle testbench's second small step and the drawn core, `.ci/run` on a clean clone of commit 3d4cb94 took 1821 s wall on 8 cores, of which 1359 s were the specification rows and 8416 s of run time went to the 90 offset samples. Shorter waits in the offset command (a first reading after nine periods, four to five periods after a code change) failed the command's own common-mode check in every sample at tt and ff, and a coarser time step saved nothing. Every simulation of the stage now uses KLU, the sparse solver, which is about 12 % faster on the extracted stage with readings within 1 uV. ngspice runs no .noise under KLU, so the noise command selects its default solver again.
+
+## Metal minimum area at the gate contacts
+
+While the core was drawn (commit dacdc21), Magic's full DRC rules flagged metal pads under the minimum-area rules, among them the met1 pads of the generators' gate contacts where a gate took no strap. Every gate row now has a met1 strap above and below the device over each run of equal gates, so no pad is left alone, although the bottom straps join nothing new. The core passed DRC with Magic's full rules and the PDK's KLayout deck in the CI runs of commits bd15308 and 4c314c2.
+
+## Feedback capacitance read through the open amplifier
+
+The model's first capacitance deck drove the outputs of the stage in the sampling state and read cf as 0.534 pF, against 0.500 pF from the capacitors and a settled gain of 4.000. In that state the amplifier is open with its outputs held together by the reset switch, and its response carries part of the output swing back to the top plates, which the ratio counted as capacitance. With the amplifier removed from the same deck cf read 0.500 pF (both runs at tt and 27 C, outside the testbenches). cs and cf now come from the sampling network alone (benches/model_caps.cir), and only the rest of the top plate comes from the stage in that state.
+
+## Doublet row blind to a slow doublet
+
+With boostp's compensation capacitors drawn at ten times their size (1.5 pF), its doublet slowed to about 17 ns against a main time constant of 9.5 ns at ss and 85 C, and the error at 90 ns rose from 0.029 % to 0.072 %. The doublet row gave no figure at any of the six settle points. Its main time constant came from the tail of the full-scale step, which a slow doublet no longer leaves as one exponential, and the per-loop fits took that time constant as their hint. The doublet row now takes both terms from a two-exponential fit of the output's response to the ±12.5 mV steps, the fit that the specification names, and the per-loop fits on the folding and upper folding nodes are printed beside it. Fitted again on the same waveforms, the row reads 1.49 to 1.78 with the fault and 0.17 to 0.30 without it (the settle runs of the fault study, and the CI run of commit 4c314c2).
+
+## Settling in 70 ns against the noise margin
+
+The 70 ns stretch row and the 5 % noise margin both hang on the 2 pF of MIM load on each output, and were tried at three loads. All runs were on the extracted core, with the settle testbench at ss and 85 C and at ff, 1.7 V, 85 C with high R and C, and the noise testbench at ff and 85 C and at ff, 1.7 V, 85 C with low R and C.
+
+| Load a side | 70 ns error, ss 85 C | 90 ns error, ss 85 C | 90 ns error, high R and C crossing | noise, ff 85 C | noise, low R and C crossing |
+|---|---|---|---|---|---|
+| 1.5 pF | 0.074 % | 0.012 % | 0.015 % | 127.4 uV | 128.9 uV |
+| 2.0 pF (kept) | 0.163 % | 0.029 % | 0.034 % | 123.7 uV | 125.1 uV |
+| 2.5 pF | 0.319 % | 0.065 % | 0.074 % | 120.8 uV | 122.2 uV |
+
+The main time constant at ss and 85 C follows 4.65 ns + 2.55 ns/pF times the load, and the amplifier's noise power falls as one over the load plus 1.83 pF. From these, the 70 ns row needs at most about 1.28 pF, where the noise row reads about 130.9 uV at the low R and C crossing, over its limit. The 5 % margin needs at least 2.04 pF at ff and 85 C and 2.26 pF at that crossing, while the 90 ns row allows at most 2.24 pF at the high R and C crossing. No load meets either item without losing a binding row at a crossing, so the load stays at 2 pF and both items stay open (the three builds were made for these runs only; loops at ff and −20 C kept every margin at all three loads).
