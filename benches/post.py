@@ -128,10 +128,14 @@ def settle():
 
     # The doublet is taken from the output's response to the small steps, which never slew, as a main
     # term and a doublet. A doublet faster than the main loop carries a few % of the step there.
+    # a refused fit leaves the doublet without a figure, never the settling rows
     try:
         fit, fit_from, _ = small_step(t, vout, foldp - foldn)
     except measure.BelowFloorError as refusal:
         print(f"no doublet on the output: {refusal}", file=sys.stderr)
+        return
+    except measure.MeasureError as refusal:
+        print(f"doublet refused: {refusal}", file=sys.stderr)
         return
     print(f"tau_main_ns = {1e9 * fit.tau_main:.6g}")
     print(f"tau_doublet_ns = {1e9 * fit.tau_doublet:.6g}")
