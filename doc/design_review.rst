@@ -79,9 +79,9 @@ The whole stage on schematics was reviewed device by device, with its testbenche
      - Result so far
    * - After slewing the output settles as one exponential, so the doublet row had no figure, and at two crossings the fit kept a 12.8 ns and a 15.0 ns term at about 1e-5 of the step, which read as a doublet ratio of 1.32 and 2.32.
      - fails a row
-     - A 12.5 mV input step that never slews ends the settle testbench. boostn is fitted on the folding nodes and boostp on the upper folding nodes, each as a main term, a doublet and a slow common-mode trace, from two starts that must agree within 25 %. A term under the fit floor is refused.
-     - settle testbench, row doublet at every corner and crossing; pytest tails with a doublet at 0.2 and 2 times the main time constant and amplitudes of 1e-3 and 0.3 recovered within 5 %, and a 1e-5 term refused
-     - met, doublet_ratio 0.229 to 0.285 at the six corners, boostn 1.69 to 2.11 ns and boostp 1.55 to 2.23 ns (CI run of commit bd15308); the pytest cases pass
+     - A 12.5 mV input step that never slews ends the settle testbench, and the doublet row fits the output's response to it to two exponentials. boostn is also fitted on the folding nodes and boostp on the upper folding nodes, each as a main term, a doublet and a slow common-mode trace, from two starts that must agree within 25 %. A term under the fit floor is refused.
+     - settle testbench, row doublet at every corner and crossing; the fourth planted fault; pytest tails with a doublet at 0.2 and 2 times the main time constant recovered within 5 %, and a term under the floor refused
+     - met, doublet_ratio 0.172 to 0.304 at the six corners, 1.49 to 1.78 with the planted fault (CI run of commit 2111edd); the pytest cases pass
    * - Each offset reading ended at the fourth p2, before the switched-capacitor CMFB had settled, and a reading at the twelfth p2 moved by up to 38 uV.
      - biases three rows
      - The first reading is taken at the twelfth p2, each later one six or seven periods after the code changes, as the median of the last three p2 ends, and a reading is refused while the output common mode still moves by more than 1 mV a period. A second reading four periods later is compared with each one.
@@ -109,9 +109,9 @@ The whole stage on schematics was reviewed device by device, with its testbenche
      - passes, and its cases with swapped nets, a probe in the wrong loop and a missing block are found
    * - The pending list named three planted faults, and four are needed.
      - omission
-     - Three faults are planted: crossed CMFB refresh references, the p2 release detector fed from p1, and a p-side cascode gated from the n-side boost output in the layout. The fourth moves a model figure and comes with the model.
+     - Four faults are planted: crossed CMFB refresh references, the p2 release detector fed from p1, a p-side cascode gated from the n-side boost output in the layout, and boostp's compensation drawn at ten times its size, which moves the model's doublet time constant from 1.45 ns to 13.1 ns at tt.
      - [[fault]] entries in signoff/kirb.toml and signoff/kirb_ota.toml
-     - each of the three fails its row or check: function_tt 2.44 %FS, settle 0.34 % at ff and 85 C, and an LVS mismatch on the cascode's gate (CI run of commit bd15308)
+     - function_tt 2.44 %FS, doublet 1.49 to 1.78 and an LVS mismatch on the cascode's gate (CI run of commit 2111edd); the crossed CMFB references gave no settling figure at two points in that run and are caught once more on commit 6227e61 (doc/failures.md)
    * - The crossings of slow and hot, fast and cold, fast and hot at 1.7 V, and passives opposite to transistors had not been run.
      - open
      - ``make crossings`` runs the stage, settle, gain, loops, noise, biasramp and offset testbenches at five crossings with two mismatch samples.

@@ -236,3 +236,42 @@ def test_settle_doublet_below_the_floor_is_refused_as_such():
     out, fold, _ = small_steps(share=0.0)
     with pytest.raises(measure.BelowFloorError):
         post.small_step(T, out, fold)
+
+
+def write_settle_record(folder, small_amplitude):
+    steps = [(post.STEP_EDGES[name], lambda s, level=level: step_response(s, level, slew=80e6))
+             for name, level in (("+1.0", 1.0), ("-1.0", -1.0), ("+0.7", 0.7), ("-0.7", -0.7))]
+    steps += [(post.SMALL_EDGE, lambda s: step_response(s, small_amplitude, share=0.05)),
+              (post.SMALL_NEGATIVE_EDGE, lambda s: step_response(s, -small_amplitude, share=0.05))]
+    t = T[::4]
+    out = record(steps, t)
+    _, fold, upper = small_steps()
+    fold, upper = fold[::4], upper[::4]
+    columns = [t, 0.9 + out / 2, 0.9 - out / 2, 0.3 + fold / 2, 0.3 - fold / 2, 1.5 + upper / 2, 1.5 - upper / 2]
+    names = ["time", "v(voutp)", "v(voutn)", "v(xdut.foldp)", "v(xdut.foldn)", "v(xdut.xota.upp)", "v(xdut.xota.upn)"]
+    with open(folder / "settle.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="%.12e")
+
+
+def settle_figures(capsys):
+    post.settle()
+    lines = capsys.readouterr().out.splitlines()
+    return {name.strip(): float(value) for name, _, value in (line.partition("=") for line in lines)}
+
+
+def test_settle_prints_the_doublet_beside_the_settling_figures(tmp_path, monkeypatch, capsys):
+    write_settle_record(tmp_path, 0.05)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures = settle_figures(capsys)
+    assert figures["final_v"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["doublet_ratio"] == pytest.approx(TAU_DOUBLET / TAU, rel=0.05)
+
+
+def test_settle_keeps_its_settling_figures_when_the_doublet_is_refused(tmp_path, monkeypatch, capsys):
+    write_settle_record(tmp_path, 0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures = settle_figures(capsys)
+    assert figures["final_v"] == pytest.approx(1.0, abs=1e-6)
+    assert "error_pct" in figures and "error70_pct" in figures
+    assert "doublet_ratio" not in figures

@@ -20,7 +20,7 @@ In p1 the bottom plates of Cs track the input, the top plates sit at vcmi and th
 
 ## Results
 
-Figures from `signoff run signoff/kirb.toml` in the CI run of commit bd15308, at the three corners of the specification: tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks. Every row simulates kirb_ota with both boost amplifiers from its extracted netlist and the other blocks from their schematics, which have no layout. The verdict was SIGNOFF OPEN, with only model_agreement failing.
+Figures from `signoff run signoff/kirb.toml` in the CI run of commit 2111edd, at the three corners of the specification: tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks. Every row simulates kirb_ota with both boost amplifiers from its extracted netlist and the other blocks from their schematics, which have no layout. In that run every row of the specification passed. The fault check caught the fourth planted fault and the clock generator's, but not the crossed CMFB references: the settle testbench's post script stopped on a refused doublet fit under that fault and took the settling figures with it, which commit 6227e61 mends (doc/failures.md).
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ Figures from `signoff run signoff/kirb.toml` in the CI run of commit bd15308, at
 | function_incm (0.5, 1.1, 1.3 V input common mode) | ≤ 0.5 %FS | 0.0065 %FS | ss, 1.1 V | extracted core | met |
 | settle: a 1.0 V differential output step within 0.05 % of its final value 90 ns after p2 opens | ≤ 0.05 % | 0.0293 % | ss, 85 C | extracted core | met |
 | settle_70ns (stretch) | ≤ 0.05 % | 0.163 % | ss, 85 C | extracted core | missed, 0.060 % at tt and 85 C |
-| doublet | ≤ 1.0 | 0.285 | ss, −20 C | extracted core | met |
+| doublet | ≤ 1.0 | 0.304 | ss, −20 C | extracted core | met |
 | gain | ≥ 85 dB | 105.2 dB | ss, −20 C | extracted core | met |
 | phase_margin | ≥ 60° | 88.1° | ff, 85 C | extracted core | met |
 | cm_phase_margin | ≥ 45° | 80.6° | ss, −20 C | extracted core | met |
@@ -41,13 +41,13 @@ Figures from `signoff run signoff/kirb.toml` in the CI run of commit bd15308, at
 | offset_corner (30 samples) | ≤ 2.5 mV | 0.79 mV | ss, sample 23 | extracted core | met |
 | offset_untrimmed (stretch) | reported | 0.62 mV (tt, sample 1); 0.016 to 4.7 mV over the 90 samples | | extracted core | reported |
 | power | ≤ 2.5 mW | 1.89 mW | tt | extracted core | met |
+| model_agreement | ≤ 0.02 %FS | 0.0046 %FS | ss | model against the extracted core | met |
+| model_sndr (stretch) | ≥ 58 dB | 59.0 dB | ff | model | met |
 | settle_final (own row) | 1.0 V ± 1 % | 0.99996 to 1.0000 V | | extracted core | met |
 | dac_step (own row, 90 samples) | 0.6 to 1.0 mV | 0.72 to 0.86 mV | tt, sample 24 | extracted core | met |
 | dac_span (own row, 90 samples) | ≥ 10 mV | 10.8 to 12.9 mV | tt, sample 24 | extracted core | met |
-| model_agreement | ≤ 0.02 %FS | | | | open, no model yet |
-| model_sndr (stretch) | ≥ 58 dB | | | | open, no model yet |
 
-The noise row holds 4.8 % under its limit at ff and 85 C, short of the 5 % aimed for. Its kT/C term is 92.6 uV there, with 2.68 pF of top-plate capacitance, and the amplifier adds 82.0 uV.
+The noise row holds 4.8 % under its limit at ff and 85 C, short of the 5 % aimed for. Its kT/C term is 92.6 uV there, with 2.68 pF of top-plate capacitance, and the amplifier adds 82.0 uV. doc/datasheet.md gives every figure with its minimum, typical and maximum, and the timing, start-up and trim figures that no row gates.
 
 ## Amplifier
 
@@ -80,70 +80,87 @@ Every row of the stage runs on this extracted core. `make extract` takes the net
 
 ## Doublet
 
-The output shows the boosting doublet hardly at all, so the settle testbench ends with a +12.5 mV and a −12.5 mV input step, which never slew. Half the difference of the two responses keeps the step and cancels the slow trace of the common-mode loops that the drawn core's asymmetry leaves on every difference signal. boostn's doublet is fitted on the folding nodes (foldp − foldn) and boostp's on the upper folding nodes (upp − upn), each as a main term, a doublet and a slow term, from two starts 1 ns apart that must agree within 25 %. The boostp fit holds boostn's time constant and ringing, because boostn's doublet also reaches the upper folding nodes. tau_doublet is the slower of the two, and the main time constant comes from the tail of the full-scale step. The boost loops' unity-gain frequencies come from the loops testbench of the same run.
+The settle testbench ends with a +12.5 mV and a −12.5 mV input step, which never slew. Half the difference of the two responses keeps the step and cancels the slow trace of the common-mode loops that the drawn core's asymmetry leaves on every difference signal. The doublet row fits the output's response to two exponentials from the end of the charge transfer, where the folding-node difference peaks, and divides the doublet's time constant by the main loop's. Beside it, each boost loop's own doublet is fitted on the nets it holds, boostn's on the folding nodes (foldp − foldn) and boostp's on the upper folding nodes (upp − upn), each as a main term, a doublet and a slow term. The boost loops' and the main loop's unity-gain frequencies come from the loops testbench of the same run.
 
-| Corner | tau_main | boostn doublet | 1/(2π f) of boostn | boostp doublet | 1/(2π f) of boostp | doublet_ratio |
-|---|---|---|---|---|---|---|
-| tt, −20 C | 6.99 ns | 1.69 ns | 1.74 ns | 1.69 ns | 2.32 ns | 0.242 |
-| tt, 85 C | 8.83 ns | 2.06 ns | 2.30 ns | 2.17 ns | 2.93 ns | 0.245 |
-| ss, −20 C | 7.79 ns | 1.70 ns | 1.87 ns | 2.22 ns | 2.59 ns | 0.285 |
-| ss, 85 C | 9.75 ns | 2.05 ns | 2.43 ns | 2.23 ns | 3.14 ns | 0.229 |
-| ff, −20 C | 6.45 ns | 1.74 ns | 1.65 ns | 1.55 ns | 2.19 ns | 0.270 |
-| ff, 85 C | 8.12 ns | 2.11 ns | 2.23 ns | 2.14 ns | 2.85 ns | 0.263 |
+| Corner | tau_main | 1/(2π f) of the main loop | tau_doublet (output) | doublet share | boostn doublet | 1/(2π f) of boostn | boostp doublet | 1/(2π f) of boostp | doublet_ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, −20 C | 6.99 ns | 7.00 ns | 1.20 ns | 3.9 % | 1.69 ns | 1.74 ns | 1.69 ns | 2.32 ns | 0.172 |
+| tt, 85 C | 8.79 ns | 8.87 ns | 1.74 ns | 3.3 % | 2.06 ns | 2.30 ns | 2.17 ns | 2.93 ns | 0.198 |
+| ss, −20 C | 7.94 ns | 7.49 ns | 2.42 ns | 8.6 % | 1.70 ns | 1.87 ns | 2.22 ns | 2.59 ns | 0.304 |
+| ss, 85 C | 9.69 ns | 9.53 ns | 1.99 ns | 4.8 % | 2.05 ns | 2.43 ns | 2.23 ns | 3.14 ns | 0.205 |
+| ff, −20 C | 6.43 ns | 6.53 ns | 1.21 ns | 3.5 % | 1.74 ns | 1.65 ns | 1.55 ns | 2.19 ns | 0.188 |
+| ff, 85 C | 8.10 ns | 8.27 ns | 1.83 ns | 3.2 % | 2.11 ns | 2.23 ns | 2.14 ns | 2.85 ns | 0.225 |
 
-boostn's doublet lies at 0.84 to 1.06 times 1/(2π f) of its loop. boostp's lies at 0.71 to 0.86 times it, because boostp has 76 to 79° of margin, so its closed-loop pole sits above its unity-gain frequency.
+The doublet on the output sits at 1.2 to 2.4 ns. It is faster than both boost loops' own doublets at five of the six points, and slower than both at ss and −20 C, where it also carries the largest share of the step. The main time constant agrees with 1/(2π f) of the main loop within 6 %. The fourth planted fault draws boostp's compensation at ten times its size. Its doublet then reaches 10.4 to 16.5 ns on the output against a main loop of 6.3 to 9.5 ns, and the row reads 1.49 to 1.78 at the six points (fault check of the CI run of commit 2111edd).
+
+## Model
+
+kirb/model.py is a model of one conversion. The settled output follows from the charge on the top plates, cs·vin = cf·vout + (cs + cf + cp)·vx, with vx the amplifier input that holds vout, the integral of 1/A over the output. The output leaves reset, moves by a small share of the coming output while both phases are low, slews until the remaining error is the slew rate times the main time constant, and then settles as the main exponential, with a share of the step settling at the doublet's time constant. Offset, the trim DAC and the charge-injection pedestal add to the settled output, and each conversion carries kT/C and the amplifier's .noise estimate as independent Gaussian terms with a fixed seed.
+
+The model testbench (benches/model.py) takes every parameter from its own block runs at the corner: the amplifier alone for its DC gain at five output levels, the sampling network alone for cs and cf, the stage in the sampling state for the rest of the top plate, the held amplifying phase for .noise, and one transient of the settle testbench's stimulus. In that transient the ±12.5 mV steps give the main and doublet time constants, the doublet's share and the delay, the ±0.7 V steps the slew rate, and the shorted-input periods the offset and pedestal. The model's output 90 ns after clk2 rises is compared with the transistors' on the ±1.0 V steps of the same transient, and a −1 dBFS sine of 4096 conversions gives the model's SNDR and spectrum.
+
+| Corner | main, doublet time constant | doublet share | slew rate | noise (kT/C, amplifier) | transistors, model at 90 ns (+1.0 V step) | agreement | SNDR |
+|---|---|---|---|---|---|---|---|
+| tt | 7.85 ns, 1.45 ns | 3.9 % | 73.1 V/us | 79.9 uV, 67.7 uV | 0.999947 V, 0.999986 V | 0.0028 %FS | 60.4 dB |
+| ss | 7.94 ns, 2.42 ns | 9.0 % | 73.1 V/us | 72.0 uV, 58.3 uV | 0.999992 V, 0.999933 V | 0.0046 %FS | 61.5 dB |
+| ff | 8.10 ns, 1.83 ns | 3.5 % | 69.9 V/us | 92.6 uV, 82.0 uV | 0.999955 V, 0.999969 V | 0.0010 %FS | 59.0 dB |
+
+At 90 ns both exponentials have died away, so the agreement rests on the settled output, and at ss on the gain at ±1.0 V, 90.5 dB, which the model holds between its points by interpolating 1/A. On the planted fault's core the model's doublet time constant moves from 1.45 ns to 13.1 ns at tt, its error at 90 ns from +0.0010 %FS to −0.0029 %FS, and it still agrees with the transistors within 0.0038 %FS (model testbench on a copy with the fault applied, at tt).
 
 ## Offset trim
 
-Production test trims the offset once at 27 C and 1.8 V from two readings of the shorted-input output, at code 0 and at code 15. The code is the nearest to cancelling the first reading along the measured step. The offset command reads the differential output as the median of the last three p2 ends, first after twelve periods and then six or seven periods after each code change, and refuses a reading while the output common mode still moves by more than 1 mV a period. Each sample also reads the output again four periods later. In the CI run of commit bd15308 that later reading agreed within 4.4 uV (ss), 1.4 uV (tt) and 1.1 uV (ff) at every corner. The DAC steps 0.72 to 0.86 mV a code and spans 10.8 to 12.9 mV each way over the 90 samples.
+Production test trims the offset once at 27 C and 1.8 V from two readings of the shorted-input output, at code 0 and at code 15. The code is the nearest to cancelling the first reading along the measured step. The offset command reads the differential output as the median of the last three p2 ends, first after twelve periods and then six or seven periods after each code change, and refuses a reading while the output common mode still moves by more than 1 mV a period. Each sample also reads the output again four periods later. In the CI run of commit 2111edd that later reading agreed within 4.4 uV (ss), 1.4 uV (tt) and 1.1 uV (ff) at every corner. The DAC steps 0.72 to 0.86 mV a code and spans 10.8 to 12.9 mV each way over the 90 samples.
+
+`make trim-yield` runs the same trim routine (kirb/trim.py) on 10 000 model instances a corner, whose offsets and DAC steps are drawn from the spread of a sign-off run's 90 offset samples. The tester's reading is the mean of 64 conversions with the model's noise, and the offset's drift from 27 C and 1.8 V to the corner's supply and temperature is a least-squares fit over that corner's samples, with its residual drawn as noise. On the CI run of commit 2111edd every instance met both offset limits at every corner, with 0.45 to 0.47 mV worst after trim and 1.62 mV worst at a corner (ff).
 
 ## Crossings
 
-`make crossings` runs the stage, settle, gain, loops, noise, biasramp and offset testbenches once at five crossings outside the sign-off corners, with two mismatch samples, and writes build/crossings-NAME.log. The figures below are the nominal runs of `make crossings` on the design of commit bd15308, except the offset columns, which give the range over the two samples.
+`make crossings` runs the stage, settle, gain, loops, noise, biasramp and offset testbenches once at five crossings outside the sign-off corners, with two mismatch samples, and writes build/crossings-NAME.log. The figures below are the nominal runs of `make crossings` on the design of commit bd15308, except the offset columns, which give the range over the two samples. The doublet_ratio column is the present two-exponential fit of the output, run again on the waveforms that those runs recorded.
 
 | Crossing | function (%FS) | settle 90 ns (%) | settle 70 ns (%) | doublet_ratio | gain (dB) | phase margin (°) | boost margin (°) | noise (uV) | bias error (%) | trimmed offset (mV) | corner offset (mV) | DAC step (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.7 V, 85 C, high R and C | 0.0049 | 0.0293 | 0.163 | 0.229 | 109.5 | 89.9 | 62.8 | 109.7 | 2.8 | 0.02 to 0.19 | 0.06 to 0.34 | 0.83 to 0.84 |
-| ff, 1.9 V, −20 C, low R and C | 0.0011 | 0.0002 | 0.003 | 0.270 | 121.3 | 88.5 | 57.9 | 101.4 | 2.7 | 0.16 to 0.23 | 0.08 to 0.08 | 0.83 to 0.84 |
-| ff, 1.7 V, 85 C, low R and C | 0.0027 | 0.0058 | 0.047 | 0.271 | 106.1 | 88.2 | 60.3 | 125.1 | 2.2 | 0.16 to 0.23 | 0.29 to 0.40 | 0.83 to 0.84 |
-| ff, 1.7 V, 85 C, high R and C | 0.0048 | 0.0341 | 0.180 | 0.230 | 113.5 | 89.1 | 65.2 | 108.2 | 2.2 | 0.02 to 0.20 | 0.00 to 0.36 | 0.81 to 0.82 |
-| ss, 1.7 V, −20 C, low R and C | 0.0040 | 0.0003 | 0.005 | 0.316 | 107.4 | 90.2 | 55.2 | 106.7 | 5.0 | 0.22 to 0.39 | 0.08 to 0.30 | 0.84 to 0.85 |
+| ss, 1.7 V, 85 C, high R and C | 0.0049 | 0.0293 | 0.163 | 0.205 | 109.5 | 89.9 | 62.8 | 109.7 | 2.8 | 0.02 to 0.19 | 0.06 to 0.34 | 0.83 to 0.84 |
+| ff, 1.9 V, −20 C, low R and C | 0.0011 | 0.0002 | 0.003 | 0.188 | 121.3 | 88.5 | 57.9 | 101.4 | 2.7 | 0.16 to 0.23 | 0.08 to 0.08 | 0.83 to 0.84 |
+| ff, 1.7 V, 85 C, low R and C | 0.0027 | 0.0058 | 0.047 | 0.234 | 106.1 | 88.2 | 60.3 | 125.1 | 2.2 | 0.16 to 0.23 | 0.29 to 0.40 | 0.83 to 0.84 |
+| ff, 1.7 V, 85 C, high R and C | 0.0048 | 0.0341 | 0.180 | 0.188 | 113.5 | 89.1 | 65.2 | 108.2 | 2.2 | 0.02 to 0.20 | 0.00 to 0.36 | 0.81 to 0.82 |
+| ss, 1.7 V, −20 C, low R and C | 0.0040 | 0.0003 | 0.005 | 0.219 | 107.4 | 90.2 | 55.2 | 106.7 | 5.0 | 0.22 to 0.39 | 0.08 to 0.30 | 0.84 to 0.85 |
 
-Every row that the sign-off corners hold is met at the crossings. The 70 ns stretch row is missed at both crossings with high R and C, as at ss and 85 C, and the noise row keeps 3.8 % margin at ff, 1.7 V, 85 C with low R and C. Two of the ten mismatch samples give no figure for one testbench. At ff, 1.9 V, −20 C sample 1 the p2-held operating point of the loops testbench sits 130 mV above vcmo, so that testbench refuses it, and at ff, 1.7 V, 85 C with high R and C sample 2 the boostp doublet fit is refused, because a slow differential term near three main time constants sits at the edge of its range. Both are listed in `signoff/pending`.
+Every row that the sign-off corners hold is met at the crossings. The 70 ns stretch row is missed at both crossings with high R and C, as at ss and 85 C, and the noise row keeps 3.8 % margin at ff, 1.7 V, 85 C with low R and C. Two of the ten mismatch samples give no figure for one testbench. At ff, 1.9 V, −20 C sample 1 the p2-held operating point of the loops testbench sits 130 mV above vcmo, so that testbench refuses it. At ff, 1.7 V, 85 C with low R and C sample 1 the output shows no second term above the two-exponential fit's floor, so the doublet ratio has no figure. Both are listed in `signoff/pending`.
 
 `signoff/pending` lists every open item with its reason.
 
 ## Set-up
 
-The tools are those of the machine image: ngspice 45 with libngspice, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not contain. Python needs numpy, scipy and pytest (`python3 -m pip install -r requirements.txt`).
+The tools are those of the machine image: ngspice 45 with libngspice, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not contain. Python needs numpy, scipy, pytest and matplotlib (`python3 -m pip install -r requirements.txt`).
 
 ```
 make sim     # the stage testbench at the typical corner
-make test    # the measurement, netlist and trim code's tests
+make test    # the tests of the measurement, model, netlist, trim and plot code
 ```
 
-`make` builds the layout and the extracted netlist, which every bench needs. `make signoff` runs `signoff run signoff/kirb.toml`, every row at every corner. On this machine `.ci/run` on a clean clone of commit bd15308, with an empty HOME, took 1528 s wall and 169 CPU minutes on 8 cores, most of it in the 90 offset samples. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
+`make` builds the layout and the extracted netlist, which every bench needs. `make signoff` runs `signoff run signoff/kirb.toml`, every row at every corner. On this machine `.ci/run` on a clean clone of commit 2111edd, with an empty HOME, took 1661 s wall and 172 CPU minutes on 8 cores, most of it in the 90 offset samples. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
 ## Testbenches
 
-Every testbench feeds the inputs through 2 kΩ with 1 ns edges, runs the clocks with 95 ns phases in 200 ns, and loads each output with 1 pF. Every run uses KLU, the sparse solver. The time a run is the mean wall time of its run folders in the CI run of commit bd15308, where eight single-threaded runs shared the 8 cores.
+Every testbench feeds the inputs through 2 kΩ with 1 ns edges, runs the clocks with 95 ns phases in 200 ns, and loads each output with 1 pF. Every run uses KLU, the sparse solver. The time a run is the mean wall time of its run folders in the CI run of commit 2111edd, where eight single-threaded runs shared the 8 cores.
 
 | Testbench | Stimulus | Figures | Time a run |
 |---|---|---|---|
-| stage | input staircase of ±0.175 V differential, eight levels | error_pct, power_mw | 54 s |
-| settle | +1.0 V and −1.0 V output steps, a full-scale step and ±12.5 mV input steps, each with p2 stretched to 500 ns | error_pct, error70_pct, final_v, tau_main_ns, boostn_doublet_ns, boostp_doublet_ns, tau_doublet_ns, doublet_ratio | 150 s |
-| gain | amplifier alone with DC output servos, outputs at −1.0 to +1.0 V differential | dc_db (within ±0.7 V), dc_step_db (at ±1.0 V), tail_vsd | 11 s |
+| stage | input staircase of ±0.175 V differential, eight levels | error_pct, power_mw | 58 s |
+| settle | +1.0 V and −1.0 V output steps, a full-scale step and ±12.5 mV input steps, each with p2 stretched to 500 ns | error_pct, error70_pct, final_v, tau_main_ns, tau_doublet_ns, doublet_share, doublet_ratio, tau_fs_ns, boostn_doublet_ns, boostp_doublet_ns | 145 s |
+| gain | amplifier alone with DC output servos, outputs at −1.0 to +1.0 V differential | dc_db (within ±0.7 V), dc_step_db (at ±1.0 V), tail_vsd | 10 s |
 | loops | p2 held, Tian probes on the main, common-mode and both boost loops | pm_deg, ugf_mhz, cm_pm_deg, boost_pm_deg, boostn_ugf_mhz, boostp_ugf_mhz | 21 s |
-| biasramp | supply ramp over 50 us with clocks held in p1, then en low for 2 us | bias_error_pct | 10 s |
-| startup | supply ramp over 5 us with clocks running, then en low for 1 us | cm_error_mv, bias_error_pct | 76 s |
-| noise | p2 held, .noise from 1 kHz to 1 GHz, and the top-plate capacitance measured with p1e open | input_uv, amplifier_uv, ktc_uv | 14 s |
-| offset | one ngspice session a mismatch sample: two trim readings, the trim code and its check, then the corner reading and its check | untrimmed_mv, trimmed_mv, corner_mv, code, dac_step_mv, dac_span_mv, settle_check_uv | 83 s a sample |
+| biasramp | supply ramp over 50 us with clocks held in p1, then en low for 2 us | bias_error_pct | 9 s |
+| startup | supply ramp over 5 us with clocks running, then en low for 1 us | cm_error_mv, bias_error_pct | 60 s |
+| noise | p2 held, .noise from 1 kHz to 1 GHz, and the top-plate capacitance measured with p1e open | input_uv, amplifier_uv, ktc_uv | 13 s |
+| offset | one ngspice session a mismatch sample: two trim readings, the trim code and its check, then the corner reading and its check | untrimmed_mv, trimmed_mv, corner_mv (also signed), code, dac_step_mv, dac_span_mv, settle_check_uv | 75 s a sample |
+| model | the gain testbench, the sampling network's and the stage's capacitances, .noise in p2, and the settle testbench's stimulus, then the model | agreement_pct, sndr_db and the model's parameters | 132 s |
 
 The p2-held testbenches (loops, noise) tie each amplifier input to vcmi through 100 MΩ and a bench source of vcmi − vcmo, and give no figure when the output common mode is more than 20 mV from vcmo or the input common mode more than 20 mV from vcmi.
 
-startup and biasramp judge start-up from outside the drawn core: the bias branches of kirb_bias, the boost outputs' common mode against vcn and vcp, and, in startup, the folding level against its replica and cmc against cmref.
+In startup and biasramp the reference current falls to zero over the last 0.2 V below the supply, as a mirror's output would, because an ideal source drives iref far above the supply while en is low. Both judge start-up from outside the drawn core: the bias branches of kirb_bias, the boost outputs' common mode against vcn and vcp, and, in startup, the folding level against its replica and cmc against cmref.
 
-Two decks run outside CI. `make ramp20` ramps the supply over 20 us with the clocks running; on commit 6d075e3 at tt the output common mode was 3.1 mV from vcmo 1 us after the ramp and 2.4 mV after 4 us. `make gamma` gives the excess noise factor of a sink and a pair finger at 85 C; on the same commit it gave 2.24 for the sink (L = 2 um at 0.23 V) and 0.83 for the pair finger.
+Four make targets run outside CI. `make characterize` runs the clock-phase, power-up, enable and trim DAC testbenches of benches/datasheet.toml at tt, ss and ff (the DAC at tt only) for the datasheet, `make plots` draws the datasheet's plots from a sign-off run and that characterisation, and `make trim-yield` is described under offset trim. Two more decks run outside CI. `make ramp20` ramps the supply over 20 us with the clocks running; on commit 6d075e3 at tt the output common mode was 3.1 mV from vcmo 1 us after the ramp and 2.4 mV after 4 us. `make gamma` gives the excess noise factor of a sink and a pair finger at 85 C; on the same commit it gave 2.24 for the sink (L = 2 um at 0.23 V) and 0.83 for the pair finger.
 
 ## Files
 
@@ -151,8 +168,8 @@ Two decks run outside CI. `make ramp20` ramps the supply over 20 us with the clo
 |---|---|
 | spice/ | one subcircuit a file; kirb.spice is the top |
 | layout/ | the Magic script that draws kirb_ota |
-| benches/ | ngspice testbenches, the commands for noise and offset, and the crossings configuration |
-| kirb/ | measurement code, the production trim routine, the ngspice session and the finger joining for extracted netlists |
+| benches/ | ngspice testbenches, the commands for noise, offset and the model, and the crossings and datasheet configurations |
+| kirb/ | measurement code, the model, the production trim routine and its run on model instances, the ngspice session and the finger joining for extracted netlists |
 | tests/ | pytest tests; own inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, design failures and the layout picture with its script |
+| doc/ | datasheet, design review table, design failures, the datasheet's plots with their script (doc/plots.py) and the layout picture with its script |

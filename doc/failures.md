@@ -89,3 +89,7 @@ The 70 ns stretch row and the 5 % noise margin both hang on the 2 pF of MIM load
 | 2.5 pF | 0.319 % | 0.065 % | 0.074 % | 120.8 uV | 122.2 uV |
 
 The main time constant at ss and 85 C follows 4.65 ns + 2.55 ns/pF times the load, and the amplifier's noise power falls as one over the load plus 1.83 pF. From these, the 70 ns row needs at most about 1.28 pF, where the noise row reads about 130.9 uV at the low R and C crossing, over its limit. The 5 % margin needs at least 2.04 pF at ff and 85 C and 2.26 pF at that crossing, while the 90 ns row allows at most 2.24 pF at the high R and C crossing. No load meets either item without losing a binding row at a crossing, so the load stays at 2 pF and both items stay open (the three builds were made for these runs only; loops at ff and −20 C kept every margin at all three loads).
+
+## Planted fault lost to a refused doublet fit
+
+In the CI run of commit 2111edd the fault check did not catch the crossed CMFB references. Under that fault the output's small steps at tt and 85 C and at ff and −20 C are no two exponentials, the new doublet fit refused them (the terms cancel), and the settle testbench's post script stopped with an error, which voided those runs and their settling figures with them. A run with no value does not count as caught. A refused doublet fit now leaves only the doublet without a figure (commit 6227e61). The post script run again on that fault's waveforms gives 0.124 % and 0.232 % at 90 ns at those two points and 0.335 % at ff and 85 C, against 0.05 %.
