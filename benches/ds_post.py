@@ -91,12 +91,12 @@ def startup_time(t, outp, outn, vcmo, origin):
     settled = float(np.median(differential[-SETTLED_PERIODS:]))
     held = (np.abs(common) <= CM_TOLERANCE) & (np.abs(differential - settled) <= DIFFERENTIAL_TOLERANCE)
 
-    # the last p2 end that missed, and the run must hold for HOLD_PERIODS after the one that follows it
+    # the last p2 end that missed; the output must hold at HOLD_PERIODS p2 ends, from the one that follows it on
     missed = np.nonzero(~held)[0]
     index = missed[-1] + 1 if len(missed) else 0
     if index > len(ends) - HOLD_PERIODS:
         raise measure.MeasureError(
-            f"the output has not held for {HOLD_PERIODS} periods by the end of the run "
+            f"the output has not held at {HOLD_PERIODS} p2 ends by the end of the run "
             f"(common mode {1e3 * common[-1]:+.2f} mV, differential {1e3 * differential[-1]:+.3f} mV "
             f"at the last p2 end)")
     return ends[index] - origin, common[-1], settled

@@ -2,7 +2,7 @@
 
 KIRB is a fully differential switched-capacitor gain stage for the readout chain of a CMOS image sensor, built as a hard macro on SKY130 (sky130_fd_pr, 1.8 V devices). It samples a differential input on 2 pF per side, transfers the charge onto 0.5 pF, and drives the ADC's 1 pF sampling load with a gain of +4 at 5 MS/s. The main amplifier is a folded cascode with a PMOS input pair whose NMOS and PMOS cascodes are each held by a gain-boost amplifier. The input-referred offset is trimmed once in production test through a 5-bit current DAC on the folding nodes.
 
-Every figure below names its source: the extracted core (kirb_ota with both boost amplifiers from its layout, the other blocks from their schematics, which have no layout), the schematic alone, or the Python model. Unless a row says otherwise, figures come from `signoff run signoff/kirb.toml` in the CI run of commit 2111edd. The corners are tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks.
+Every figure below names its source: the extracted core (kirb_ota with both boost amplifiers from its layout, the other blocks from their schematics, which have no layout), the schematic alone, or the Python model. Unless a row says otherwise, figures come from `signoff run signoff/kirb.toml` in the CI run of commit 2111edd, and the CI run of commit 0cfe46a gave the same figure in every row. The corners are tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks.
 
 ## Block diagram
 
@@ -100,7 +100,7 @@ The clock generator makes p1, p1e and p2 from clk1 and clk2 with transistor-leve
 | Start-up after en rises | 1.59 | 0.99 | 1.99 | us |
 | Supply current with en low, clocks running | 0.006 | 0.0004 | 1.15 | uA |
 
-Start-up is counted from the supply's 90 % point, or from en's rising edge, to the first end of p2 from which the output common mode stays within 5 mV of vcmo and the differential output within 1 mV of its settled value, at the end of every p2, for at least ten more periods. The supply ramps over 5 us with the clocks running, and the reference current is a source that falls to zero over the last 0.2 V below the supply. Start-up times are whole periods of 200 ns. The supply current with en low excludes iref.
+Start-up is counted from the supply's 90 % point, or from en's rising edge, to the first end of p2 from which the output common mode stays within 5 mV of vcmo and the differential output within 1 mV of its settled value at the end of every p2 to the end of the run, at least ten p2 ends in all. The supply ramps over 5 us with the clocks running, and the reference current is a source that falls to zero over the last 0.2 V below the supply. Start-up times are whole periods of 200 ns. The supply current with en low excludes iref.
 
 ## Offset trim
 
@@ -187,4 +187,5 @@ These items stay open in signoff/pending:
 |---|---|
 | Settling in 70 ns (stretch) | 0.163 % at ss and 85 C against 0.05 %. The 2 pF load on each output that holds the noise row at ff sets the main time constant there. Three loads were tried, and 1.5 pF gave 0.074 %, but the row needs about 1.28 pF, where the noise row fails at ff, 1.7 V, 85 C with low R and C. |
 | 5 % noise margin (own aim) | 123.7 uV at ff and 85 C and 125.1 uV at ff, 1.7 V, 85 C with low R and C, against 123.5 uV. A larger load meets it but fails the 90 ns settling row at ss and 85 C. |
+| Start-up testbench tolerance | The startup testbench runs at ngspice's default tolerance. The power-up testbench above, at a tenfold tighter reltol, reads the output common mode 4.2 mV from vcmo at ff against 2.7 mV in the startup row, so that row is uncertain by 1 to 2 mV against its 25 mV limit. |
 | Crossing samples | Two of the ten mismatch samples of `make crossings` give no figure for one testbench: a held operating point 130 mV above vcmo in the loops testbench, and a sample whose output shows no doublet above the fit floor. |
