@@ -2,7 +2,6 @@ import math
 import os
 import re
 import statistics
-import subprocess
 import sys
 
 import numpy as np
@@ -14,14 +13,13 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import noise as noise_bench
 import post
-from kirb import measure, model
+from kirb import deck, measure, model
 
 # the settle testbench's stimulus: its +-1.0 V steps are the ones compared, the others give parameters
 COMPARED = {"+1.0": (post.STEP_EDGES["+1.0"], 0.25), "-1.0": (post.STEP_EDGES["-1.0"], -0.25)}
 SLEW_STEPS = ("+0.7", "-0.7")
 SMALL_STEP_V = 0.05
 SETTLED_AT = 90e-9
-READ_AT = post.P2_END - post.CLK2_EDGE
 
 # shorted input: the last three of the nine plain periods
 ZERO_PERIODS = (6, 7, 8)
@@ -91,10 +89,10 @@ def source(name):
         return handle.read()
 
 
-def circuit_of(deck):
+def circuit_of(text):
     """A deck's circuit: no title, includes, control section or .end."""
     lines, control = [], False
-    for line in deck.splitlines()[1:]:
+    for line in text.splitlines()[1:]:
         word = line.strip().lower()
         if word.startswith(".control"):
             control = True
@@ -106,27 +104,9 @@ def circuit_of(deck):
 
 
 def simulate(folder, name, title, body, control="", sparse=False):
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as out:
-        out.write(f"{title}\n")
-        out.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
-        out.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
-        out.write(f".include {os.path.join(ROOT, 'spice', 'kirb.spice')}\n")
-        if sparse:
-            # ngspice has no noise analysis under KLU, which the header selects
-            out.write(".option sparse\n")
-        out.write(body)
-        out.write(control)
-        out.write(".end\n")
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice failed ({errors[:1] or result.returncode}); see {log}")
-    return text
+    """Run one block deck and return its log."""
+    with open(deck.run(folder, name, title, body, control, sparse)) as log:
+        return log.read()
 
 
 # amplifier alone
@@ -153,10 +133,10 @@ def gain_points(log):
     return outputs, tuple(points[vout] for vout in outputs)
 
 
-def control_of(deck):
-    start = deck.lower().index(".control")
-    end = deck.lower().index(".endc") + len(".endc")
-    return deck[start:end] + "\n"
+def control_of(text):
+    start = text.lower().index(".control")
+    end = text.lower().index(".endc") + len(".endc")
+    return text[start:end] + "\n"
 
 
 # capacitances and noise in the amplifying phase
@@ -325,7 +305,7 @@ def main():
 
     # a -1 dBFS sine, each sample one conversion read at the end of p2
     vin = model.sine_input(SINE_SAMPLES, SINE_CYCLES)
-    out = stage.convert(vin, READ_AT, rng=np.random.default_rng(SEED))
+    out = stage.convert(vin, model.READ_AT, rng=np.random.default_rng(SEED))
     spectrum = model.spectrum(out)
     frequencies = np.arange(len(spectrum)) / (model.PERIOD * SINE_SAMPLES)
     np.savetxt(os.path.join(folder, "spectrum.txt"), np.column_stack([frequencies, spectrum]),

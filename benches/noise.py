@@ -1,12 +1,11 @@
 import math
 import os
-import subprocess
 import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 
-from kirb import measure
+from kirb import deck, measure
 
 GAIN = 4.0
 CAP_FREQUENCY = 1e5
@@ -56,25 +55,7 @@ wrdata caps.txt ac1.vtop1 vtop2 vbottom2
 def run_deck(folder, name, title, circuit, control):
     with open(os.path.join(ROOT, "benches", circuit)) as source:
         body = source.read()
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as out:
-        out.write(f"{title}\n")
-        out.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
-        out.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
-        # ngspice has no noise analysis under KLU, which the header selects
-        out.write(".option sparse\n")
-        out.write(body)
-        out.write(control)
-        out.write(".end\n")
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    with open(log) as out:
-        text = out.read()
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise SystemExit(f"{name}: ngspice failed ({errors[:1] or result.returncode}); see {log}")
-    return log
+    return deck.run(folder, name, title, body, control, sparse=True)
 
 
 def top_plate_capacitance(folder):

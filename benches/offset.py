@@ -5,7 +5,7 @@ import sys
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 
-from kirb import measure, trim
+from kirb import deck, measure, trim
 from kirb.session import Session
 
 TRIM_TEMP = 27.0
@@ -34,15 +34,7 @@ class BenchError(RuntimeError):
 
 
 def write_deck(folder, name="offset", title="kirb offset, one mismatch sample"):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as deck:
-        deck.write(f"{title}\n")
-        deck.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
-        deck.write(f".include {os.environ['SIGNOFF_NETLIST']}\n")
-        deck.write(f".include {os.path.join(ROOT, 'spice', 'kirb.spice')}\n")
-        deck.write(f".include {os.path.join(ROOT, 'benches', 'offset.cir')}\n")
-        deck.write(".end\n")
-    return path
+    return deck.write(folder, name, title, f".include {os.path.join(ROOT, 'benches', 'offset.cir')}\n")
 
 
 class Bench:

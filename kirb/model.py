@@ -9,6 +9,9 @@ FULL_SCALE = 1.4
 NOMINAL_GAIN = 4.0
 PERIOD = 200e-9
 
+# the end of p2, where the ADC samples, after the clk2 edge (195 ns less 100.5 ns)
+READ_AT = 94.5e-9
+
 
 class ModelError(ValueError):
     pass

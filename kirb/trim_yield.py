@@ -24,9 +24,6 @@ CONVERSIONS = 64
 PROBE_CODE = 15
 SEED = 5
 
-# end of p2 after its clock edge (195 ns less 100.5 ns), where the offset testbench reads
-READ_AT = 94.5e-9
-
 # a drift term is kept only at this significance
 DRIFT_LEVEL = 0.01
 
@@ -249,14 +246,14 @@ def tester(stage, rng, conversions=CONVERSIONS):
     shorted = np.zeros(conversions)
 
     def read_output(code):
-        return f"{np.mean(stage.convert(shorted, READ_AT, rng, code)):.9e}"
+        return f"{np.mean(stage.convert(shorted, model.READ_AT, rng, code)):.9e}"
 
     return read_output
 
 
 def offset_mv(stage, code):
     """Input-referred offset at the end of p2 with the input shorted, without noise."""
-    return measure.input_offset_mv(stage.output(0.0, READ_AT, code))
+    return measure.input_offset_mv(stage.output(0.0, model.READ_AT, code))
 
 
 @dataclass(frozen=True)

@@ -105,7 +105,7 @@ The model testbench (benches/model.py) takes every parameter from its own block 
 | ss | 7.94 ns, 2.42 ns | 9.0 % | 73.1 V/us | 72.0 uV, 58.3 uV | 0.999992 V, 0.999933 V | 0.0046 %FS | 61.5 dB |
 | ff | 8.10 ns, 1.83 ns | 3.5 % | 69.9 V/us | 92.6 uV, 82.0 uV | 0.999955 V, 0.999969 V | 0.0010 %FS | 59.0 dB |
 
-At 90 ns both exponentials have died away, so the agreement rests on the settled output, and at ss on the gain at ±1.0 V, 90.5 dB, which the model holds between its points by interpolating 1/A. On the planted fault's core the model's doublet time constant moves from 1.45 ns to 13.1 ns at tt, its error at 90 ns from +0.0010 %FS to −0.0029 %FS, and it still agrees with the transistors within 0.0038 %FS (model testbench on a copy with the fault applied, at tt).
+At 90 ns both exponentials have died away, so the agreement rests on the settled output, and at ss on the gain at ±1.0 V, 90.5 dB, which the model holds between its points by interpolating 1/A. On the planted fault's core the model's doublet time constant moves from 1.45 ns to 13.1 ns at tt, its error at 90 ns from +0.0010 %FS to −0.0029 %FS, and it still agrees with the transistors within 0.0038 %FS (model testbench at tt on a copy of the project with the fault applied, run while commit 2111edd was prepared; not part of a CI run).
 
 ## Offset trim
 
