@@ -20,7 +20,7 @@ In p1 the bottom plates of Cs track the input, the top plates sit at vcmi and th
 
 ## Results
 
-Figures from `signoff run signoff/kirb.toml` in the CI run of commit 2111edd, at the three corners of the specification: tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks. Every row simulates kirb_ota with both boost amplifiers from its extracted netlist and the other blocks from their schematics, which have no layout. In that run every row of the specification passed. The fault check caught the fourth planted fault and the clock generator's, but not the crossed CMFB references: the settle testbench's post script stopped on a refused doublet fit under that fault and took the settling figures with it, which commit 6227e61 mends (doc/failures.md). The CI run of commit 0cfe46a gave the same figure in every row and caught all three faults of signoff/kirb.toml, with the verdict SIGNOFF PASS for both configurations.
+Figures from `signoff run signoff/kirb.toml` in the CI run of commit 0cfe46a, which gave the same figure in every row as the run of commit 2111edd, at the three corners of the specification: tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks. Every row simulates kirb_ota with both boost amplifiers from its extracted netlist and the other blocks from their schematics, which have no layout. In that run every row of the specification passed. The fault check caught the fourth planted fault and the clock generator's, but not the crossed CMFB references: the settle testbench's post script stopped on a refused doublet fit under that fault and took the settling figures with it, which commit 6227e61 mends (doc/failures.md). The CI run of commit 0cfe46a caught all three faults of signoff/kirb.toml, with the verdict SIGNOFF PASS for both configurations.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|

@@ -93,3 +93,11 @@ The main time constant at ss and 85 C follows 4.65 ns + 2.55 ns/pF times the loa
 ## Planted fault lost to a refused doublet fit
 
 In the CI run of commit 2111edd the fault check did not catch the crossed CMFB references. Under that fault the output's small steps at tt and 85 C and at ff and −20 C are no two exponentials, the new doublet fit refused them (the terms cancel), and the settle testbench's post script stopped with an error, which voided those runs and their settling figures with them. A run with no value does not count as caught. A refused doublet fit now leaves only the doublet without a figure (commit 6227e61). The post script run again on that fault's waveforms gives 0.124 % and 0.232 % at 90 ns at those two points and 0.335 % at ff and 85 C, against 0.05 %.
+
+## Reference pin driven far above the supply
+
+The first power-up and enable testbenches for the datasheet fed iref from an ideal 10 uA source, as the startup and biasramp testbenches did. While en is low the bias generator gives that current no path, and the source drove iref to about 70 V at tt and 42 V at ff, from where it had to fall once en rose (first runs of the enable testbench, outside CI). The reference current now comes from a source that falls to zero over the last 0.2 V below the supply, as a mirror's output would, in every testbench with en low (ds_powerup, ds_enable, startup and biasramp). startup_cm moved from 4.93 to 4.86 mV and startup_bias from 6.04 to 5.95 % at ss (CI runs of commits 4c314c2 and 2111edd).
+
+## Slew rate read from the feedthrough kick
+
+The model's first slew rate was the steepest slope of the ±0.7 V steps within 30 ns of the clock edge, which is the kick that charge through the capacitors gives the output as p2 closes, 0.35 ns after the edge, and not the amplifier's current. The slope is now taken once the output is back from that kick at its level at the edge, which gives 73 V/us at tt (CI run of commit 2111edd).
