@@ -20,7 +20,7 @@ In p1 the bottom plates of Cs track the input, the top plates sit at vcmi and th
 
 ## Results
 
-Figures from `signoff run signoff/kirb.toml` in the CI run of commit 0cfe46a, which gave the same figure in every row as the run of commit 2111edd, at the three corners of the specification: tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks. Every row simulates kirb_ota with both boost amplifiers from its extracted netlist and the other blocks from their schematics, which have no layout. In that run every row of the specification passed. The fault check caught the fourth planted fault and the clock generator's, but not the crossed CMFB references: the settle testbench's post script stopped on a refused doublet fit under that fault and took the settling figures with it, which commit 6227e61 mends (doc/failures.md). The CI run of commit 0cfe46a caught all three faults of signoff/kirb.toml, with the verdict SIGNOFF PASS for both configurations.
+Figures from `signoff run signoff/kirb.toml` in the CI run of commit 70d266d, at the three corners of the specification: tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks. Every row simulates kirb_ota with both boost amplifiers from its extracted netlist and the other blocks from their schematics, which have no layout. In that run every row of the specification passed, the fault check caught all three faults of signoff/kirb.toml, and both configurations ended SIGNOFF PASS. The CI runs of commits 2111edd and 0cfe46a gave the same figure in every row. In the run of 2111edd the fault check missed the crossed CMFB references, because the settle testbench's post script stopped on a refused doublet fit under that fault and took the settling figures with it, which commit 6227e61 mends (doc/failures.md).
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -138,7 +138,7 @@ make sim     # the stage testbench at the typical corner
 make test    # the tests of the measurement, model, netlist, trim and plot code
 ```
 
-`make` builds the layout and the extracted netlist, which every bench needs. `make signoff` runs `signoff run signoff/kirb.toml`, every row at every corner. On this machine `.ci/run` on a clean clone of commit 0cfe46a, with an empty HOME, took 1558 s wall and 160 CPU minutes on 8 cores, most of it in the 90 offset samples. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
+`make` builds the layout and the extracted netlist, which every bench needs. `make signoff` runs `signoff run signoff/kirb.toml`, every row at every corner. On this machine `.ci/run` on a clean clone of commit 70d266d, with an empty HOME, took 1633 s wall and 169 CPU minutes on 8 cores, most of it in the 90 offset samples. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
 ## Testbenches
 

@@ -2,7 +2,7 @@
 
 KIRB is a fully differential switched-capacitor gain stage for the readout chain of a CMOS image sensor, built as a hard macro on SKY130 (sky130_fd_pr, 1.8 V devices). It samples a differential input on 2 pF per side, transfers the charge onto 0.5 pF, and drives the ADC's 1 pF sampling load with a gain of +4 at 5 MS/s. The main amplifier is a folded cascode with a PMOS input pair whose NMOS and PMOS cascodes are each held by a gain-boost amplifier. The input-referred offset is trimmed once in production test through a 5-bit current DAC on the folding nodes.
 
-Every figure below names its source: the extracted core (kirb_ota with both boost amplifiers from its layout, the other blocks from their schematics, which have no layout), the schematic alone, or the Python model. Unless a row says otherwise, figures come from `signoff run signoff/kirb.toml` in the CI run of commit 2111edd, and the CI run of commit 0cfe46a gave the same figure in every row. The corners are tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks.
+Every figure below names its source: the extracted core (kirb_ota with both boost amplifiers from its layout, the other blocks from their schematics, which have no layout), the schematic alone, or the Python model. Unless a row says otherwise, figures come from `signoff run signoff/kirb.toml` in the CI run of commit 2111edd, and the CI runs of commits 0cfe46a and 70d266d gave the same figure in every row. The corners are tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks.
 
 ## Block diagram
 
