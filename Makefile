@@ -2,14 +2,18 @@ CONFIG := signoff/kirb.toml
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all sim test signoff ramp20 gamma crossings characterize plots trim-yield clean layout extract layout-png
+.PHONY: all requirements sim test signoff ramp20 gamma widths joined startup-tolerance crossings characterize plots trim-yield clean layout extract layout-png
 
 all: extract
 
-sim: all
+# python packages that the benches and tests import, installed on each call because pip returns at once when they are present
+requirements:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+sim: requirements all
 	signoff sim $(CONFIG) stage --corner $(CORNER)
 
-test:
+test: requirements
 	python3 -m pytest -q tests
 
 signoff: all
@@ -20,6 +24,36 @@ ramp20: all
 
 gamma: all
 	python3 benches/standalone.py benches/gamma.sp $(CORNER) 1.8 85
+
+# current per micron of the bias replicas' widths against the devices that they copy
+widths:
+	python3 benches/standalone.py benches/widths.sp tt 1.8 27
+
+# the stage testbench at tt on the joined netlist and on Magic's per-finger one
+joined: all
+	rm -rf build/joined
+	mkdir -p build/joined
+	for netlist in pex extracted; do \
+		/usr/bin/time -f "$$netlist: %U s user, %S s system" -o build/joined/$$netlist.time \
+			signoff sim $(CONFIG) stage --corner tt -D ota_netlist=build/$$netlist/kirb_ota.spice \
+			--out build/joined/$$netlist > build/joined/$$netlist.log 2>&1 || { tail -20 build/joined/$$netlist.log; exit 1; }; \
+		grep -h "error_pct\|offset_mv" build/joined/$$netlist.log | sed "s/^/$$netlist: /"; cat build/joined/$$netlist.time; \
+	done
+
+# the startup testbench at its own reltol and at half of it, at the three corners
+startup-tolerance: all
+	rm -rf build/tolerance
+	mkdir -p build/tolerance
+	awk '/^\.options reltol=/ { split($$2, value, "="); printf ".options reltol=%g\n", value[2] / 2; halved = 1; next } \
+		{ print } END { exit !halved }' benches/startup.sp > build/tolerance/startup_half.sp
+	printf '%s\n' 'include = "signoff/kirb.toml"' '[[bench]]' 'name = "startup_half"' \
+		'deck = "build/tolerance/startup_half.sp"' 'post = "python3 benches/post.py startup"' 'minutes = 20' \
+		> build/tolerance/half.toml
+	for corner in tt ss ff; do \
+		signoff sim build/tolerance/half.toml startup startup_half -j 2 --corner $$corner --out build/tolerance/$$corner \
+			> build/tolerance/$$corner.log 2>&1 || { tail -20 build/tolerance/$$corner.log; exit 1; }; \
+		grep -h "^startup" build/tolerance/$$corner.log; \
+	done
 
 layout:
 	rm -rf build/magic build/gds/kirb_ota.gds
@@ -39,7 +73,7 @@ layout-png: layout
 
 # each block's shortest testbench once at the crossings of supply, temperature and passives
 CROSSINGS := ss_hot:85 ff_cold:-20 ff_hot_low_supply:85 ff_passives_high:85 ss_passives_low:-20
-CROSSING_BENCHES := stage settle gain loops noise biasramp offset
+CROSSING_BENCHES := stage settle gain loops boostcm noise biasramp offset
 
 crossings: all
 	status=0; for crossing in $(CROSSINGS); do \

@@ -25,7 +25,7 @@ rsn sn vinn 2k
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 
-xbias iref en vcmo vcmi cmref ibdac vbn vbp vcn vcp vdd 0 kirb_bias
+xbias iref en vcmo vcmi cmref ibdac vbn vbp vcn vcp cmc bnp bnn bpp bpn vdd 0 kirb_bias
 xsamp vinp vinn topp topn voutp voutn vcmi p1 p1b p1e p1eb p2 p2b vdd 0 kirb_sampler
 xota topn topp voutp voutn foldp foldn cmc bnp bnn bnp bnn bpp bpn bpp bpn vbn vbp vcn vcp vdd 0 kirb_ota
 xcmfb voutp voutn cmc vcmo cmref p1 p1b p2 p2b vdd 0 kirb_cmfb

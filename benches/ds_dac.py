@@ -35,7 +35,8 @@ def main():
     zero = offsets[CODES.index(0)]
     print(f"dac_step_min_mv = {steps.min():.6g}")
     print(f"dac_step_max_mv = {steps.max():.6g}")
-    print(f"dac_span_neg_mv = {offsets[0] - zero:.6g}")
+    # each span as a magnitude, as the offset command prints it
+    print(f"dac_span_neg_mv = {zero - offsets[0]:.6g}")
     print(f"dac_span_pos_mv = {offsets[-1] - zero:.6g}")
     print(f"dac_zero_mv = {zero:.6g}")
     print(f"dac_check_uv = {1e3 * check:.4g}")

@@ -6,7 +6,7 @@ iref vdd iref 10u
 ven en 0 {vdd}
 vdac vdd ibdac 0
 
-xbias iref en vcmo vcmi cmref ibdac vbn vbp vcn vcp vdd vss kirb_bias
+xbias iref en vcmo vcmi cmref ibdac vbn vbp vcn vcp cmc bnp bnn bpp bpn vdd vss kirb_bias
 xota inp inn outp outn foldp foldn cmc bnp bnn bnp bnn bpp bpn bpp bpn vbn vbp vcn vcp vdd vss kirb_ota
 cloadp outp 0 1p
 cloadn outn 0 1p

@@ -20,7 +20,7 @@ rsn sn vinn 2k
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 
-xbias iref en vcmo vcmi cmref ibdac vbn vbp vcn vcp vdd 0 kirb_bias
+xbias iref en vcmo vcmi cmref ibdac vbn vbp vcn vcp 0 0 0 vdd vdd vdd 0 kirb_bias
 xsamp vinp vinn topp topn voutp voutn vcmi p1 p1b p1e p1eb p2 p2b vdd 0 kirb_sampler
 vdac vdd ibdac 0
 

@@ -85,7 +85,10 @@ def main():
 
     data = measure.read_wrdata(os.path.join(folder, "noise.txt"))
     f, onoise = measure.require(data, "frequency", "onoise_spectrum")
-    total, amplifier, ktc = measure.input_noise_uv(f, onoise, GAIN, temp, cs, cf, ctop - cs - cf)
+    try:
+        total, amplifier, ktc = measure.input_noise_uv(f, onoise, GAIN, temp, cs, cf, ctop - cs - cf)
+    except measure.MeasureError as refusal:
+        raise SystemExit(f"noise refused: {refusal}")
 
     print(f"op_cm_mv = {1e3 * output_error:.6g}")
     print(f"op_incm_mv = {1e3 * input_error:.6g}")

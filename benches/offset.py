@@ -6,7 +6,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 
 from kirb import deck, measure, trim
-from kirb.session import Session
+from kirb.session import Session, SessionError
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
@@ -19,6 +19,11 @@ START_PERIODS = 12
 PROBE_PERIODS = 6
 CODE_PERIODS = 7
 CHECK_PERIODS = 4
+
+# from +15 to -15 only the sign bit changes and every DAC current stays on, so the output settles
+# within the first period, where a change of the DAC's current takes about six. The trim code that
+# follows settles from -15 as it would from +15.
+FLIP_PERIODS = 3
 
 # a reading is the median over the last p2 ends, because the solver leaves single-period errors
 # of up to 30 uV at the output
@@ -116,10 +121,13 @@ def main():
         readings[code] = bench.advance(code, periods)
         return f"{readings[code]:.9e}"
 
-    bench.start(TRIM_VDD, TRIM_TEMP, START_PERIODS + PROBE_PERIODS + CODE_PERIODS + CHECK_PERIODS)
+    bench.start(TRIM_VDD, TRIM_TEMP, START_PERIODS + PROBE_PERIODS + FLIP_PERIODS + CODE_PERIODS + CHECK_PERIODS)
     code = trim.trim(read_output, probe_code=PROBE_CODE)
-    step = trim.dac_step(readings[0], readings[PROBE_CODE], PROBE_CODE)
     untrimmed = readings[0]
+
+    # sign half of the DAC, read after the routine's two readings and before its code
+    negative = bench.advance(-PROBE_CODE, FLIP_PERIODS)
+
     trimmed = bench.advance(code, CODE_PERIODS)
     agreement = [bench.advance(code, CHECK_PERIODS) - trimmed]
 
@@ -138,10 +146,22 @@ def main():
     print(f"trimmed_signed_mv = {measure.input_offset_mv(trimmed):.6g}")
     print(f"corner_signed_mv = {measure.input_offset_mv(corner):.6g}")
     print(f"code = {code}")
-    print(f"dac_step_mv = {measure.input_offset_mv(step):.6g}")
-    print(f"dac_span_mv = {measure.input_offset_mv(step * trim.CODE_LIMIT):.6g}")
+
+    # dac_step_mv is the step that the routine trims with, from codes 0 and +15
+    span_pos = measure.input_offset_mv(readings[PROBE_CODE] - untrimmed)
+    span_neg = measure.input_offset_mv(untrimmed - negative)
+    step = measure.input_offset_mv(trim.dac_step(untrimmed, readings[PROBE_CODE], PROBE_CODE))
+    print(f"dac_step_mv = {step:.6g}")
+    print(f"dac_step_pos_mv = {span_pos / PROBE_CODE:.6g}")
+    print(f"dac_step_neg_mv = {span_neg / PROBE_CODE:.6g}")
+    print(f"dac_span_pos_mv = {span_pos:.6g}")
+    print(f"dac_span_neg_mv = {span_neg:.6g}")
+    print(f"dac_span_mv = {min(span_pos, span_neg):.6g}")
     print(f"settle_check_uv = {max(abs(measure.input_offset_mv(difference)) for difference in agreement) * 1e3:.4g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (BenchError, SessionError, measure.MeasureError, trim.TrimError) as error:
+        raise SystemExit(f"offset: {error}")

@@ -22,7 +22,7 @@ cloadp voutp 0 1p
 cloadn voutn 0 1p
 
 xclk clk1 clk2 en p1 p1b p1e p1eb p2 p2b vdd 0 kirb_clkgen
-xbias iref en vcmo vcmi cmref ibdac vbn vbp vcn vcp vdd 0 kirb_bias
+xbias iref en vcmo vcmi cmref ibdac vbn vbp vcn vcp cmc bnp bnn bpp bpn vdd 0 kirb_bias
 xsamp vinp vinn topp topn voutp voutn vcmi p1 p1b p1e p1eb p2 p2b vdd 0 kirb_sampler
 xota topn topp aoutp aoutn foldp foldn cmc bnp bnn gnp gnn bpp bpn gpp gpn vbn vbp vcn vcp vdd 0 kirb_ota
 xcmfb voutp voutn cmc vcmo cmref p1 p1b p2 p2b vdd 0 kirb_cmfb
@@ -55,3 +55,7 @@ rbotn xsamp.botn sn 100meg noisy=0
 * slow bench servo on cmc in place of the switched-capacitor refresh
 bservo servo 0 v = v(cmref) + 30 * ((v(voutp) + v(voutn)) / 2 - v(vcmo))
 rservo servo cmc 10g noisy=0
+
+* starting guess: without it Newton fails on some mismatch samples at ff and -20 C, and ngspice's transient
+* fallback stops at outputs 130 mV high, long before the 10 gohm servo pulls them in
+.nodeset v(voutp)={vdd/2} v(voutn)={vdd/2} v(topp)={vdd/3} v(topn)={vdd/3}

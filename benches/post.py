@@ -50,6 +50,14 @@ MAIN_FLOOR = 1e-3
 DOUBLET_FIT_TO = 150e-9
 DOUBLET_DELAYS = (1e-9, 2e-9)
 DOUBLET_AGREEMENT = 0.25
+# A doublet carries a small share of the step. Above this share the output alone cannot tell which term is the
+# main loop, so the slower term is taken for the doublet, the worse of the two readings.
+AMBIGUOUS_SHARE = 0.25
+
+# nominal output of each step, and the plain period whose p2 end gives the output with no input
+STEP_LEVELS = {"+1.0": 1.0, "-1.0": -1.0, "+0.7": 0.7, "-0.7": -0.7}
+ZERO_PERIOD = 8
+LEVEL_TOLERANCE = 0.01
 
 
 def output_tau(t, vout, edge, final):
@@ -73,11 +81,10 @@ def odd_part(t, *signals):
     return (t[window],) + tuple(0.5 * (signal[window] - np.interp(shifted, t, signal)) for signal in signals)
 
 
-def small_step(t, vout, fold):
-    """Two-exponential fit of the output's small step, from the end of the charge transfer.
+def small_step_tail(t, vout, fold):
+    """Time since the end of the charge transfer, the output's error, that instant and the output's final value.
 
-    The charge transfer has ended where the folding-node difference peaks. Returns the fit, its first
-    instant and the output's final value; a second term under the fit floor raises BelowFloorError.
+    The charge transfer has ended where the folding-node difference peaks.
     """
     t, out, fold = odd_part(t, vout, fold)
     head = (t >= SMALL_EDGE) & (t <= SMALL_EDGE + 10e-9)
@@ -85,13 +92,44 @@ def small_step(t, vout, fold):
     fit_from = t[head][np.argmax(np.abs(fold[head] - fold_final))]
     final = measure.value_at(t, out, SMALL_EDGE + FINAL_AT)
     used = (t >= fit_from) & (t <= SMALL_EDGE + FIT_TO)
+    return t[used] - fit_from, final - out[used], fit_from, final
+
+
+def small_step(t, vout, fold):
+    """Two-exponential fit of the output's small step, from the end of the charge transfer.
+
+    Returns the fit, its first instant and the output's final value; a second term under the fit floor
+    raises BelowFloorError.
+    """
+    since, error, fit_from, final = small_step_tail(t, vout, fold)
     try:
-        fit = measure.fit_two_exponentials(t[used] - fit_from, final - out[used])
+        fit = measure.fit_two_exponentials(since, error)
     except measure.MeasureError as refusal:
         if "below the fit floor" in str(refusal):
             raise measure.BelowFloorError(str(refusal)) from None
         raise
     return fit, fit_from, final
+
+
+def labelled(fit):
+    """The fit with the slower term as the doublet when the smaller term carries more than AMBIGUOUS_SHARE.
+
+    Returns the fit and whether it was relabelled. Below that share the larger term is the main loop.
+    """
+    share = abs(fit.a_doublet) / (abs(fit.a_main) + abs(fit.a_doublet))
+    if share <= AMBIGUOUS_SHARE or fit.tau_doublet >= fit.tau_main:
+        return fit, False
+    return measure.TwoExponentialFit(fit.tau_doublet, fit.tau_main, fit.a_doublet, fit.a_main), True
+
+
+def check_levels(t, vout, finals):
+    """Refuse a record in which a step's final value, less the output with no input, is off its nominal level."""
+    zero = measure.value_at(t, vout, ZERO_PERIOD * PERIOD + P2_END)
+    for step, level in STEP_LEVELS.items():
+        if abs(finals[step] - zero - level) > LEVEL_TOLERANCE * abs(level):
+            raise measure.MeasureError(
+                f"the {step} V step ends at {finals[step]:.6g} V with {zero:.6g} V at no input, "
+                f"more than {100 * LEVEL_TOLERANCE:g} % from {level:+g} V")
 
 
 def doublet_fit(t, signal, fit_from, tau_hint, other=None):
@@ -115,6 +153,11 @@ def settle():
     vout = outp - outn
 
     finals = {step: measure.value_at(t, vout, edge + FINAL_AT) for step, edge in STEP_EDGES.items()}
+    # a step that is missing or cut short would read as settled
+    try:
+        check_levels(t, vout, finals)
+    except measure.MeasureError as refusal:
+        raise SystemExit(f"settle refused: {refusal}")
     errors90 = [measure.settle_error_pct(t, vout, STEP_EDGES[s], 90e-9, finals[s]) for s in ("+1.0", "-1.0")]
     errors70 = [measure.settle_error_pct(t, vout, STEP_EDGES[s], 70e-9, finals[s]) for s in ("+1.0", "-1.0")]
 
@@ -133,14 +176,28 @@ def settle():
         fit, fit_from, _ = small_step(t, vout, foldp - foldn)
     except measure.BelowFloorError as refusal:
         print(f"no doublet on the output: {refusal}", file=sys.stderr)
-        return
+        fit = None
     except measure.MeasureError as refusal:
         print(f"doublet refused: {refusal}", file=sys.stderr)
         return
-    print(f"tau_main_ns = {1e9 * fit.tau_main:.6g}")
-    print(f"tau_doublet_ns = {1e9 * fit.tau_doublet:.6g}")
-    print(f"doublet_share = {fit.a_doublet / (fit.a_main + fit.a_doublet):.6g}")
-    print(f"doublet_ratio = {fit.doublet_ratio:.6g}")
+    if fit is None:
+        try:
+            since, error, fit_from, _ = small_step_tail(t, vout, foldp - foldn)
+            tau_main = measure.fit_exponential(since, error, MAIN_FLOOR)
+        except measure.MeasureError as refusal:
+            print(f"doublet refused, the output is no single exponential: {refusal}", file=sys.stderr)
+            return
+    else:
+        fit, relabelled = labelled(fit)
+        if relabelled:
+            print(f"the smaller term carries more than {AMBIGUOUS_SHARE:g} of the small step, so the slower "
+                  "term is taken for the doublet", file=sys.stderr)
+        tau_main = fit.tau_main
+        print(f"tau_main_ns = {1e9 * fit.tau_main:.6g}")
+        print(f"tau_doublet_ns = {1e9 * fit.tau_doublet:.6g}")
+        print(f"doublet_share = {fit.a_doublet / (fit.a_main + fit.a_doublet):.6g}")
+        print(f"doublet_ratio = {fit.doublet_ratio:.6g}")
+        print("doublet_from_loops = 0")
 
     # The main loop at full swing, from the tail of the full-scale step.
     try:
@@ -155,15 +212,29 @@ def settle():
     # ringing. These fits locate each loop's doublet and are printed when they resolve it.
     t, fold, upper = odd_part(t, foldp - foldn, upp - upn)
     boostn = None
+    loops = {}
     for name, signal in (("boostn", fold), ("boostp", upper)):
         try:
-            loop = doublet_fit(t, signal, fit_from, fit.tau_main, boostn)
+            loop = doublet_fit(t, signal, fit_from, tau_main, boostn)
         except measure.MeasureError as refusal:
             print(f"{name} doublet refused: {refusal}", file=sys.stderr)
             continue
         if name == "boostn":
             boostn = loop
+        loops[name] = loop.tau_doublet
         print(f"{name}_doublet_ns = {1e9 * loop.tau_doublet:.6g}")
+
+    # With no second term above the output's floor, the doublets are read on the nets that the boost loops hold,
+    # which share the output's poles. The slower of the two stands in for the output's doublet, a reading and
+    # not a proven bound, because a multi-exponential fit places a pole only roughly.
+    if fit is None:
+        if len(loops) < 2:
+            print("doublet refused: no second term on the output and not both boost loops' doublets to read",
+                  file=sys.stderr)
+            return
+        print(f"tau_main_ns = {1e9 * tau_main:.6g}")
+        print(f"doublet_ratio = {max(loops.values()) / tau_main:.6g}")
+        print("doublet_from_loops = 1")
 
 
 def loop_margin(name, first_plot):
@@ -269,5 +340,42 @@ def biasramp():
     print(f"bias_error_pct = {abs(bias_error_pct(data, BIASRAMP_READ, BOOST_LEVELS)):.6g}")
 
 
+# Standby readings start this long after en falls, once the phase under way has ended. The supply current is
+# averaged over whole periods, the last window and the one before it, so a current that still falls shows.
+STANDBY_GRACE = 100e-9
+STANDBY_WINDOW = 3 * PERIOD
+
+
+def mean_current(t, current, start, stop):
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 2:
+        raise measure.MeasureError(f"no samples between {1e6 * start:.3f} and {1e6 * stop:.3f} us")
+    return -np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
+
+
+def standby():
+    data = measure.read_wrdata(run_file("standby.txt"))
+    t, enable_level, p1, p1e, p2, supply, inp, inn = measure.require(
+        data, "time", "v(en)", "v(xdut.p1)", "v(xdut.p1e)", "v(xdut.p2)", "i(vdd)", "i(vsrcp)", "i(vsrcn)")
+
+    high = enable_level > 0.5 * vdd()
+    changes = np.nonzero(high[1:] != high[:-1])[0]
+    if not high[0] or len(changes) != 1:
+        raise measure.MeasureError(f"en must start high and fall once, it changes {len(changes)} times")
+    fall = t[changes[0] + 1]
+    start = fall + STANDBY_GRACE
+    if t[-1] - start < 2 * STANDBY_WINDOW:
+        raise measure.MeasureError(f"en is low for {1e6 * (t[-1] - fall):.3f} us, too short for two windows")
+
+    last = mean_current(t, supply, t[-1] - STANDBY_WINDOW, t[-1])
+    before = mean_current(t, supply, t[-1] - 2 * STANDBY_WINDOW, t[-1] - STANDBY_WINDOW)
+    low = t >= start
+    print(f"standby_ua = {1e6 * last:.6g}")
+    print(f"standby_drift_ua = {1e6 * (before - last):.6g}")
+    print(f"phase_max_v = {max(p1[low].max(), p1e[low].max(), p2[low].max()):.6g}")
+    print(f"input_ua = {1e6 * max(np.abs(inp[low]).max(), np.abs(inn[low]).max()):.6g}")
+
+
 if __name__ == "__main__":
-    {"stage": stage, "settle": settle, "loops": loops, "startup": startup, "biasramp": biasramp}[sys.argv[1]]()
+    {"stage": stage, "settle": settle, "loops": loops, "startup": startup, "biasramp": biasramp,
+     "standby": standby}[sys.argv[1]]()

@@ -568,16 +568,25 @@ def phase_margin(f, T):
 
 # noise
 
+NOISE_SPAN = (1e3, 1e9)
+
+
 def input_noise_uv(f, onoise, gain, temp_c, cs, cf, cin):
     """Input-referred noise in uV rms: (total, amplifier, kT/C).
 
-    onoise is the amplifying-phase output density in V/sqrt(Hz) from .noise.
-    cs, cf and cin are per side in farads.
+    onoise is the amplifying-phase output density in V/sqrt(Hz) from .noise,
+    over a record that spans at least NOISE_SPAN. cs, cf and cin are per side
+    in farads.
     """
     f = _finite_array(f, "f")
     onoise = _finite_array(onoise, "onoise")
     _same_length(f=f, onoise=onoise)
     _increasing(f, "f")
+    # a record cut short reads low, so it is refused rather than integrated
+    low, high = NOISE_SPAN
+    if f[0] > low * (1 + 1e-6) or f[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"the noise record spans {f[0]:.4g} to {f[-1]:.4g} Hz, "
+                           f"it must cover {low:.4g} to {high:.4g} Hz")
     if np.any(onoise < 0):
         raise MeasureError("onoise holds negative densities")
     gain = _finite_number(gain, "gain")

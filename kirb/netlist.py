@@ -80,6 +80,41 @@ def merge_parallel(lines):
     return out
 
 
+def break_at_gates(lines, subckt, net, probe):
+    """Insert a Tian probe into subckt where net drives transistor gates.
+
+    Every transistor whose gate is on net, and whose drain and source are not, has its gate moved to
+    net_gate, so a diode on net stays on the driven side. The probe is a voltage source named
+    probe from net to net_gate and a current source iprobe into net, both zero until a run drives them.
+    """
+    out = []
+    inside = False
+    moved = 0
+    found = False
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == subckt
+            found = found or inside
+        elif keyword == ".ends" and inside:
+            out.append(f"v{probe} {net} {net}_gate dc 0 ac 0")
+            out.append(f"i{probe} 0 {net} dc 0 ac 0")
+            inside = False
+        elif inside and keyword.startswith("x") and len(fields) >= 6 and MOS.match(fields[5]):
+            drain, gate, source = fields[1:4]
+            if gate == net and net not in (drain, source):
+                fields[2] = f"{net}_gate"
+                line = " ".join(fields)
+                moved += 1
+        out.append(line)
+    if not found:
+        raise NetlistError(f"no subcircuit {subckt}")
+    if not moved:
+        raise NetlistError(f"no transistor gate on {net} in {subckt} apart from diodes")
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="join parallel transistor fingers of an extracted netlist")
     parser.add_argument("source")

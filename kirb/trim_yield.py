@@ -259,9 +259,13 @@ def offset_mv(stage, code):
 @dataclass(frozen=True)
 class Outcome:
     instances: int
-    refused: int
+    refusals: dict
     trimmed: np.ndarray
     corner: np.ndarray
+
+    @property
+    def refused(self):
+        return sum(self.refusals.values())
 
     def passing(self):
         trimmed = np.abs(self.trimmed) <= TRIMMED_LIMIT_MV
@@ -278,19 +282,19 @@ def run_corner(parameters, spread, drift, instances=INSTANCES, conversions=CONVE
 
     trimmed = []
     corner = []
-    refused = 0
+    refusals = dict.fromkeys(trim.REASONS, 0)
     for index in range(instances):
         stage = instance(parameters, untrimmed[index], steps[index])
         try:
             code = trim.trim(tester(stage, noise, conversions), probe_code=PROBE_CODE)
-        except trim.TrimError:
-            refused += 1
+        except trim.TrimError as refusal:
+            refusals[refusal.reason] += 1
             continue
         offset = offset_mv(stage, code)
         trimmed.append(offset)
         corner.append(offset + drift.predict(untrimmed[index], code * steps[index])
                       + drift.residual * scatter[index])
-    return Outcome(instances=instances, refused=refused, trimmed=np.array(trimmed), corner=np.array(corner))
+    return Outcome(instances=instances, refusals=refusals, trimmed=np.array(trimmed), corner=np.array(corner))
 
 
 # report
@@ -325,6 +329,7 @@ def corner_figures(corner, samples, spread, drift, outcome):
         (f"{corner}_drift_residual_mv", drift.residual),
         (f"{corner}_instances", outcome.instances),
         (f"{corner}_refused", outcome.refused),
+        *((f"{corner}_refused_{reason}", outcome.refusals[reason]) for reason in trim.REASONS),
         (f"{corner}_trimmed_yield_pct", share * int(np.sum(trimmed_pass))),
         (f"{corner}_corner_yield_pct", share * int(np.sum(corner_pass))),
         (f"{corner}_yield_pct", share * int(np.sum(both_pass))),

@@ -1,4 +1,4 @@
-.subckt kirb_bias iref en vcmo vcmi cmref ibdac vbn vbp vcn vcp vdd vss
+.subckt kirb_bias iref en vcmo vcmi cmref ibdac vbn vbp vcn vcp cmc bnp bnn bpp bpn vdd vss
 
 * enable
 xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
@@ -18,7 +18,7 @@ xcpoff vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * vbp: low-voltage cascode diode, 20 ua
 xmbp vbp vbi vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 ua
-xdbp1 bpx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 ua/um in 10 um fingers as the drawn sources and tail, which carry 6 % more per um than one 200 um device
+xdbp1 bpx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 ua/um in 10 um fingers as the drawn sources and tail, which carry 5.4 % more per um than one 200 um device
 xdbp2 bpx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second finger
 xdbpc vbp vcp bpx vdd sky130_fd_pr__pfet_01v8 w=13.3 l=0.35 ad=3.857 as=3.857 pd=27.18 ps=27.18 $ 1.5 ua/um as the pmos cascodes, holds bpx at an upper folding node's level
 xbpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sources off when disabled
@@ -60,6 +60,8 @@ xbnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xdcrc cmref vcn crx vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as vbn
 xdcr crx cmref vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as vbn
 xcroff cmref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off when disabled
+xbnxoff bnx enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the diode's inner node, which the falling gates leave below ground
+xcrxoff crx enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bnx
 
 * start-up
 * a weak pull-up holds sup high until the sinks' bias appears, and sup pulls vbp down meanwhile
@@ -74,6 +76,18 @@ xrdivt dtop vcmo vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=80.4 $ 81 kohm at t
 xrdivb vcmo dbot vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=80.4 $ 81 kohm at tt, 11 ua in the divider
 xdivoff dbot en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.3 kohm
 xcvcmo vcmo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, takes the refresh charge of the cm loop
+* vcmo is held at vdd, not at ground, so the divider's nfet switch takes the supply when disabled. The pfet
+* switch would leak 0.28 ua through the divider at ff and 85 C, the nfet 0.2 na.
+xcmooff vcmo en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charges the 1 pf in about 20 ns
+
+* amplifier gates held off when disabled
+* The amplifier has no enable of its own, and the cmfb and boost outputs that drive these gates float once the
+* bias is off, so they are pulled to the rail that turns their devices off. Minimum devices load them least.
+xcmcoff cmc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nmos steering gates, about 3 pf, empty in 30 ns
+xbnpoff bnp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nmos cascode gates
+xbnnoff bnn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nmos cascode gates
+xbppoff bpp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pmos cascode gates
+xbpnoff bpn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pmos cascode gates
 
 * wiring
 cw_vbp vbp vss 20f

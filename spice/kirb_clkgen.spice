@@ -1,14 +1,11 @@
 .subckt kirb_clkgen clk1 clk2 en p1 p1b p1e p1eb p2 p2b vdd vss
 
-* enable
-xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
-xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static
-
 * phase requests, active low
-xrequest1na request1 clk1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nor2, one input low
-xrequest1nb request1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ nor2
-xrequest1pa request1mid clk1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the nfet for mobility
-xrequest1pb request1 enb request1mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
+* request1 is gated by en as request2 is, so a disabled stage holds no phase and its input switches stay open
+xrequest1na request1 clk1 request1mid vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ nand2, series pair, the same gate as request2
+xrequest1nb request1mid en vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series pair
+xrequest1pa request1 clk1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ nand2, one input
+xrequest1pb request1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ nand2
 xrequest2na request2 clk2 request2mid vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ nand2, series pair
 xrequest2nb request2mid en vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series pair
 xrequest2pa request2 clk2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ nand2, one input
@@ -93,7 +90,6 @@ xp2bn p2b on2c vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.
 xp2bp p2b on2c vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pfet gate of the short, 54 um lvt
 
 * wiring
-cw_enb enb vss 3f
 cw_request1 request1 vss 2f
 cw_request1mid request1mid vss 1f
 cw_request2 request2 vss 2f

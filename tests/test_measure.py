@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.integrate import trapezoid
 from scipy.optimize import brentq
 
 from kirb.measure import (
@@ -614,18 +615,48 @@ def test_rc_noise_integrates_to_kt_over_c(cases):
     assert amplifier == pytest.approx(1e6 * math.sqrt(BOLTZMANN * 358.15 / 2e-12), rel=0.01)
 
 
-@pytest.mark.parametrize("arguments", [
-    ([1e3, 1e6], [1e-8, -1e-8], 4.0, 85, 2e-12, 0.5e-12, 0.45e-12),
-    ([1e6, 1e3], [1e-8, 1e-8], 4.0, 85, 2e-12, 0.5e-12, 0.45e-12),
-    ([1e3, 1e6], [1e-8, np.nan], 4.0, 85, 2e-12, 0.5e-12, 0.45e-12),
-    ([1e3, 1e6], [1e-8, 1e-8], 0.0, 85, 2e-12, 0.5e-12, 0.45e-12),
-    ([1e3, 1e6], [1e-8, 1e-8], 4.0, -300, 2e-12, 0.5e-12, 0.45e-12),
-    ([1e3, 1e6], [1e-8, 1e-8], 4.0, 85, 0.0, 0.5e-12, 0.45e-12),
-    ([1e3], [1e-8], 4.0, 85, 2e-12, 0.5e-12, 0.45e-12),
+@pytest.mark.parametrize("arguments, message", [
+    (([1e3, 1e9], [1e-8, -1e-8], 4.0, 85, 2e-12, 0.5e-12, 0.45e-12), "negative"),
+    (([1e9, 1e3], [1e-8, 1e-8], 4.0, 85, 2e-12, 0.5e-12, 0.45e-12), "not increasing"),
+    (([1e3, 1e9], [1e-8, np.nan], 4.0, 85, 2e-12, 0.5e-12, 0.45e-12), "NaN"),
+    (([1e3, 1e9], [1e-8, 1e-8], 0.0, 85, 2e-12, 0.5e-12, 0.45e-12), "gain"),
+    (([1e3, 1e9], [1e-8, 1e-8], 4.0, -300, 2e-12, 0.5e-12, 0.45e-12), "absolute zero"),
+    (([1e3, 1e9], [1e-8, 1e-8], 4.0, 85, 0.0, 0.5e-12, 0.45e-12), "positive"),
+    (([1e3], [1e-8], 4.0, 85, 2e-12, 0.5e-12, 0.45e-12), "at least 2"),
 ])
-def test_noise_rejects(arguments):
-    with pytest.raises(MeasureError):
+def test_noise_rejects(arguments, message):
+    with pytest.raises(MeasureError, match=message):
         input_noise_uv(*arguments)
+
+
+# the grid of the noise testbench, 20 points a decade from 1 kHz to 1 GHz
+NOISE_GRID = np.geomspace(1e3, 1e9, 121)
+
+
+def amplifier_density(f):
+    return 60e-9 / np.sqrt(1 + (f / 150e6) ** 2)
+
+
+@pytest.mark.parametrize("f", [NOISE_GRID[NOISE_GRID <= 1.0001e8], NOISE_GRID[NOISE_GRID >= 0.9999e4],
+                               NOISE_GRID[1:-1]])
+def test_noise_record_cut_short_is_refused(f):
+    with pytest.raises(MeasureError, match="must cover"):
+        input_noise_uv(f, amplifier_density(f), 4.0, 85, 2e-12, 0.5e-12, 0.45e-12)
+
+
+def test_noise_record_over_the_whole_span_integrates():
+    _, amplifier, _ = input_noise_uv(NOISE_GRID, amplifier_density(NOISE_GRID), 4.0, 85, 2e-12, 0.5e-12, 0.45e-12)
+    # the integral of 1 / (1 + (f / fc)^2) from f1 to f2 is fc (atan(f2 / fc) - atan(f1 / fc))
+    exact = 60e-9 * math.sqrt(150e6 * (math.atan(1e9 / 150e6) - math.atan(1e3 / 150e6))) / 4
+    assert amplifier == pytest.approx(1e6 * exact, rel=2e-3)
+    cut = NOISE_GRID[NOISE_GRID <= 1.0001e8]
+    assert math.sqrt(trapezoid(amplifier_density(cut) ** 2, cut)) / 4 < 0.8 * exact
+
+
+def test_noise_span_allows_rounding_of_the_end_points():
+    f = NOISE_GRID.copy()
+    f[0], f[-1] = 1.0000000001e3, 0.9999999999e9
+    input_noise_uv(f, amplifier_density(f), 4.0, 85, 2e-12, 0.5e-12, 0.45e-12)
 
 
 # operating point, offset, worst case

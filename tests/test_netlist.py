@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from kirb.netlist import NetlistError, main, merge_parallel
+from kirb.netlist import NetlistError, break_at_gates, main, merge_parallel
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -63,3 +63,28 @@ def test_refuses_continuation_lines(tmp_path):
     source.write_text(".subckt a x y\nX0 x y x y sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1\n+ ps=1 w=1 l=1\n.ends\n")
     with pytest.raises(NetlistError, match="continuation"):
         main([str(source), str(tmp_path / "out.spice")])
+
+
+def cm_loop():
+    with open(os.path.join(CASES, "cm_loop.spice")) as stream:
+        return stream.read().splitlines()
+
+
+def test_probe_moves_the_gates_and_keeps_the_diode():
+    lines = break_at_gates(cm_loop(), "amp", "cmy", "tian")
+    gates = {line.split()[0]: line.split()[2] for line in lines if line.startswith("X")}
+    assert gates == {"X1": "cmy_gate", "X2": "cmy_gate", "X3": "cmy", "X4": "vcn", "X5": "cmy"}
+    assert "C1 cmy outp 1f" in lines
+
+
+def test_probe_sits_inside_its_subcircuit():
+    lines = break_at_gates(cm_loop(), "amp", "cmy", "tian")
+    ends = lines.index(".ends amp")
+    assert lines[ends - 2:ends] == ["vtian cmy cmy_gate dc 0 ac 0", "itian 0 cmy dc 0 ac 0"]
+    assert sum(line.startswith("vtian") for line in lines) == 1
+
+
+@pytest.mark.parametrize("subckt, net", [("nothere", "cmy"), ("amp", "cmx")])
+def test_probe_refuses_a_missing_subcircuit_or_loop(subckt, net):
+    with pytest.raises(NetlistError):
+        break_at_gates(cm_loop(), subckt, net, "tian")

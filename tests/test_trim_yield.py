@@ -128,21 +128,27 @@ def test_drift_without_structure_keeps_no_term(tmp_path):
 
 # yield
 
-def tt_yield(folder, instances=300):
+def tt_outcome(folder, instances=300):
     samples = trim_yield.read_samples(folder)["tt"]
-    outcome = trim_yield.run_corner(PARAMETERS, trim_yield.describe_spread(samples), trim_yield.Drift(),
-                                    instances=instances, conversions=16)
-    assert outcome.refused == 0
-    return np.mean(outcome.passing()[0])
+    return trim_yield.run_corner(PARAMETERS, trim_yield.describe_spread(samples), trim_yield.Drift(),
+                                 instances=instances, conversions=16)
 
 
+def yield_share(outcome):
+    return np.sum(outcome.passing()[0]) / outcome.instances
+
+
+# steps near the top of the window, where the wider spread draws steps that the routine refuses
 def test_twice_the_step_spread_lowers_the_yield(tmp_path):
-    untrimmed, steps = offset_samples(step_mean=1.15, step_std=0.1)
-    narrow = tt_yield(write_run(tmp_path / "narrow", untrimmed, steps))
-    untrimmed, steps = offset_samples(step_mean=1.15, step_std=0.2)
-    wide = tt_yield(write_run(tmp_path / "wide", untrimmed, steps))
-    assert 0.9 < narrow < 1
-    assert wide < narrow - 0.02
+    untrimmed, steps = offset_samples(step_mean=0.9, step_std=0.03)
+    narrow = tt_outcome(write_run(tmp_path / "narrow", untrimmed, steps))
+    untrimmed, steps = offset_samples(step_mean=0.9, step_std=0.06)
+    wide = tt_outcome(write_run(tmp_path / "wide", untrimmed, steps))
+    assert yield_share(narrow) > 0.98
+    assert yield_share(wide) < yield_share(narrow) - 0.02
+    assert wide.refused == wide.refusals[trim.STEP] > narrow.refused
+    assert len(wide.trimmed) + wide.refused == wide.instances
+    assert np.all(np.abs(wide.trimmed) <= trim_yield.TRIMMED_LIMIT_MV)
 
 
 def test_nominal_samples_yield_fully(run, tmp_path):
@@ -155,6 +161,7 @@ def test_nominal_samples_yield_fully(run, tmp_path):
     for corner in trim_yield.CORNERS:
         assert figures[f"{corner}_instances"] == "40"
         assert figures[f"{corner}_refused"] == "0"
+        assert all(figures[f"{corner}_refused_{reason}"] == "0" for reason in trim.REASONS)
         assert float(figures[f"{corner}_yield_pct"]) == 100
         assert float(figures[f"{corner}_trimmed_worst_mv"]) <= 0.5
     assert float(figures["ss_drift_per_untrimmed"]) == pytest.approx(0.1, abs=1e-3)
@@ -163,14 +170,51 @@ def test_nominal_samples_yield_fully(run, tmp_path):
 
 def test_refusal_is_a_failure(run):
     samples = trim_yield.read_samples(run)["tt"]
-    # steps near the top of the tester's window of 2.0 mV a code
-    spread = trim_yield.Spread(untrimmed_mean=0.1, untrimmed_std=2.0, step_mean=1.9, step_std=0.15)
+    # steps near the top of the window of 1.0 mV a code
+    spread = trim_yield.Spread(untrimmed_mean=0.1, untrimmed_std=2.0, step_mean=0.95, step_std=0.05)
     outcome = trim_yield.run_corner(PARAMETERS, spread, trim_yield.Drift(), instances=100, conversions=8)
     assert 0 < outcome.refused < 100
     assert len(outcome.trimmed) == 100 - outcome.refused
     figures = dict(trim_yield.corner_figures("tt", samples, spread, trim_yield.Drift(), outcome))
     assert figures["tt_refused"] == outcome.refused
+    assert figures["tt_refused_step"] == outcome.refused
+    assert figures["tt_refused_range"] == figures["tt_refused_reading"] == figures["tt_refused_argument"] == 0
     assert figures["tt_yield_pct"] <= 100 - outcome.refused
+
+
+# a 5 mV sigma draws offsets past code 15, and a 60 mV mean puts the output past the 0.2 V reading limit
+@pytest.mark.parametrize("untrimmed_mean, step_mean, reason", [(0.0, 0.8, trim.RANGE), (12.0, 0.8, trim.RANGE),
+                                                                (60.0, 0.8, trim.READING),
+                                                                (-60.0, 0.8, trim.READING),
+                                                                (0.0, 0.5, trim.STEP), (0.0, 1.1, trim.STEP)])
+def test_refusals_are_counted_by_reason(untrimmed_mean, step_mean, reason):
+    spread = trim_yield.Spread(untrimmed_mean=untrimmed_mean, untrimmed_std=5.0, step_mean=step_mean,
+                               step_std=0.01)
+    outcome = trim_yield.run_corner(PARAMETERS, spread, trim_yield.Drift(), instances=200, conversions=8)
+    assert outcome.refusals[reason] > 0
+    assert sum(outcome.refusals.values()) == outcome.refused == 200 - len(outcome.trimmed)
+    assert set(outcome.refusals) == set(trim.REASONS)
+    assert outcome.refusals[trim.ARGUMENT] == 0
+    if abs(untrimmed_mean) < 50:
+        assert outcome.refusals[trim.READING] == 0
+
+
+def test_refusals_by_reason_are_printed(tmp_path, capsys):
+    # sample offsets inside the range, whose spread draws instances beyond it
+    untrimmed = np.linspace(-11.5, 11.5, trim_yield.SAMPLES)
+    steps = offset_samples()[1]
+    run = write_run(tmp_path / "run", untrimmed, steps)
+    out = tmp_path / "yield.txt"
+    assert trim_yield.main([str(run), "--out", str(out), "--instances", "200", "--conversions", "8"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == out.read_text().splitlines()
+    figures = dict(line.split(" = ") for line in printed[1:])
+    for corner in trim_yield.CORNERS:
+        counts = {reason: int(figures[f"{corner}_refused_{reason}"]) for reason in trim.REASONS}
+        assert counts[trim.RANGE] > 0
+        assert counts[trim.STEP] == counts[trim.READING] == counts[trim.ARGUMENT] == 0
+        assert int(figures[f"{corner}_refused"]) == sum(counts.values())
+        assert float(figures[f"{corner}_yield_pct"]) <= 100 - 100 * counts[trim.RANGE] / 200
 
 
 # run folders that cannot be read

@@ -80,7 +80,7 @@ Every row of the stage runs on this extracted core. `make extract` takes the net
 
 ## Doublet
 
-The settle testbench ends with a +12.5 mV and a −12.5 mV input step, which never slew. Half the difference of the two responses keeps the step and cancels the slow trace of the common-mode loops that the drawn core's asymmetry leaves on every difference signal. The doublet row fits the output's response to two exponentials from the end of the charge transfer, where the folding-node difference peaks, and divides the doublet's time constant by the main loop's. Beside it, each boost loop's own doublet is fitted on the nets it holds, boostn's on the folding nodes (foldp − foldn) and boostp's on the upper folding nodes (upp − upn), each as a main term, a doublet and a slow term. The boost loops' and the main loop's unity-gain frequencies come from the loops testbench of the same run.
+The settle testbench ends with a +12.5 mV and a −12.5 mV input step, which never slew. Half the difference of the two responses keeps the step and cancels the slow trace of the common-mode loops that the drawn core's asymmetry leaves on every difference signal. The doublet row fits the output's response to two exponentials from the end of the charge transfer, where the folding-node difference peaks, and divides the doublet's time constant by the main loop's. Beside it, each boost loop's own doublet is fitted on the nets it holds, boostn's on the folding nodes (foldp − foldn) and boostp's on the upper folding nodes (upp − upn), each as a main term, a doublet and a slow term. The boost loops' and the main loop's unity-gain frequencies come from the loops testbench of the same run. When the smaller of the output's two terms carries more than a quarter of the small step, the output cannot tell which is the main loop, and the slower term is taken for the doublet. When the output shows no second term above the fit floor, the row reads the slower of the two boost loops' doublets over the output's single time constant, and doublet_from_loops is 1. Every net shares the circuit's poles, but this reading is not a proven bound. At ss and −20 C the output's own doublet (2.42 ns) is slower than both loops' (1.70 and 2.22 ns). The settle testbench refuses a run in which a ±1.0 V or ±0.7 V step ends more than 1 % from its level, after the output with no input is subtracted.
 
 | Corner | tau_main | 1/(2π f) of the main loop | tau_doublet (output) | doublet share | boostn doublet | 1/(2π f) of boostn | boostp doublet | 1/(2π f) of boostp | doublet_ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -147,11 +147,12 @@ Every testbench feeds the inputs through 2 kΩ with 1 ns edges, runs the clocks 
 | Testbench | Stimulus | Figures | Time a run |
 |---|---|---|---|
 | stage | input staircase of ±0.175 V differential, eight levels | error_pct, power_mw | 58 s |
-| settle | +1.0 V and −1.0 V output steps, a full-scale step and ±12.5 mV input steps, each with p2 stretched to 500 ns | error_pct, error70_pct, final_v, tau_main_ns, tau_doublet_ns, doublet_share, doublet_ratio, tau_fs_ns, boostn_doublet_ns, boostp_doublet_ns | 145 s |
+| settle | +1.0 V and −1.0 V output steps, a full-scale step and ±12.5 mV input steps, each with p2 stretched to 500 ns | error_pct, error70_pct, final_v, tau_main_ns, tau_doublet_ns, doublet_share, doublet_ratio, doublet_from_loops, tau_fs_ns, boostn_doublet_ns, boostp_doublet_ns | 145 s |
 | gain | amplifier alone with DC output servos, outputs at −1.0 to +1.0 V differential | dc_db (within ±0.7 V), dc_step_db (at ±1.0 V), tail_vsd | 10 s |
 | loops | p2 held, Tian probes on the main, common-mode and both boost loops | pm_deg, ugf_mhz, cm_pm_deg, boost_pm_deg, boostn_ugf_mhz, boostp_ugf_mhz | 21 s |
 | biasramp | supply ramp over 50 us with clocks held in p1, then en low for 2 us | bias_error_pct | 9 s |
 | startup | supply ramp over 5 us with clocks running, then en low for 1 us | cm_error_mv, bias_error_pct | 60 s |
+| standby | en high for 1.55 us, then low for 8.45 us, with clocks running and a 0.2 V differential sine at 1.25 MHz on the inputs | standby_ua, standby_drift_ua, phase_max_v, input_ua | not in that run |
 | noise | p2 held, .noise from 1 kHz to 1 GHz, and the top-plate capacitance measured with p1e open | input_uv, amplifier_uv, ktc_uv | 13 s |
 | offset | one ngspice session a mismatch sample: two trim readings, the trim code and its check, then the corner reading and its check | untrimmed_mv, trimmed_mv, corner_mv (also signed), code, dac_step_mv, dac_span_mv, settle_check_uv | 75 s a sample |
 | model | the gain testbench, the sampling network's and the stage's capacitances, .noise in p2, and the settle testbench's stimulus, then the model | agreement_pct, sndr_db and the model's parameters | 132 s |

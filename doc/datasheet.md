@@ -32,7 +32,7 @@ In p1 the bottom plates of Cs track the input through transmission gates, the to
 | voutp, voutn | output | differential output, ±0.7 V full scale about vcmo = vdd/2, for a 1 pF load per side |
 | iref | input | reference current, 10 uA sunk by the bias generator |
 | clk1, clk2 | input | non-overlapping phase clocks: clk1 high samples, clk2 high amplifies |
-| en | input | high enables; low turns every bias current off |
+| en | input | high enables; low turns every bias current off and every phase low |
 | trim4 .. trim0 | input | offset trim word, sign-magnitude: trim4 is the sign, trim3 .. trim0 the magnitude; 00000 is trim off and 10000 is never written |
 | vdd, vss | supply | 1.7 to 1.9 V, ground |
 
@@ -98,9 +98,20 @@ The clock generator makes p1, p1e and p2 from clk1 and clk2 with transistor-leve
 | p2 high | 95.10 | 95.12 | 95.07 | ns |
 | Start-up after power-up | 0.90 | 1.50 | 0.90 | us |
 | Start-up after en rises | 1.59 | 0.99 | 1.99 | us |
-| Supply current with en low, clocks running | 0.006 | 0.0004 | 1.15 | uA |
 
-Start-up is counted from the supply's 90 % point, or from en's rising edge, to the first end of p2 from which the output common mode stays within 5 mV of vcmo and the differential output within 1 mV of its settled value at the end of every p2 to the end of the run, at least ten p2 ends in all. The supply ramps over 5 us with the clocks running, and the reference current is a source that falls to zero over the last 0.2 V below the supply. Start-up times are whole periods of 200 ns. The supply current with en low excludes iref.
+Start-up is counted from the supply's 90 % point, or from en's rising edge, to the first end of p2 from which the output common mode stays within 5 mV of vcmo and the differential output within 1 mV of its settled value at the end of every p2 to the end of the run, at least ten p2 ends in all. The supply ramps over 5 us with the clocks running, and the reference current is a source that falls to zero over the last 0.2 V below the supply. Start-up times are whole periods of 200 ns.
+
+## Standby
+
+With en low every bias current is off and p1, p1e and p2 are low, so the sampling switches are open and the inputs see only the switches' junctions. The bias generator holds cmc, bnp and bnn at ground and bpp and bpn at vdd, which turns the amplifier's steering devices and cascodes off, and it holds vcmo at vdd. The figures below are read with the clocks running and a 0.2 V differential sine at 1.25 MHz on the inputs, after 1.55 us with en high (standby testbench, `signoff sim signoff/kirb.toml standby` at tt, ss and ff on the working tree over commit 4ee3f4a).
+
+| Characteristic | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| Supply current with en low, clocks running | 0.046 | 0.035 | 1.41 | uA |
+| Highest level of p1, p1e and p2 with en low | 0.0003 | 0.0003 | 0.059 | mV |
+| Largest input current with en low | 0.028 | 0.030 | 0.026 | uA |
+
+The supply current excludes iref and is the mean over the last three periods of 8.45 us with en low. At ff it is then 0.3 % below the three periods before, and at tt and ss about 8 % below, because nodes inside the amplifier that no device drives with en low discharge by leakage alone. A DC operating point with en low gives 0.005 uA at tt and 1.26 uA at ff, where the clock generator's off drivers leak most of it.
 
 ## Offset trim
 
@@ -111,11 +122,11 @@ Production test trims once at 27 C and 1.8 V with kirb/trim.py:
 1. Short the inputs at the common mode, enable the stage and run the clocks for at least twelve periods.
 2. Read the differential output at the end of p2 with trim 00000.
 3. Write code +15 (01111), wait at least six periods and read the output again.
-4. The step is the difference over 15 codes. The routine picks the code nearest to cancelling the first reading, limited to ±15, and writes it in sign-magnitude.
+4. The step is the difference over 15 codes. The routine picks the code nearest to cancelling the first reading and writes it in sign-magnitude.
 
-The routine refuses a reading that is not a plain number in volts, a reading beyond ±0.2 V, a step that lowers the output, and a step outside 1.2 to 8.0 mV a code at the output. A refused part is not trimmed.
+The routine refuses a reading that is not an ASCII decimal number in volts without a unit (such as -1.25e-3), a reading beyond ±0.2 V, a step that lowers the output, a step outside 0.6 to 1.0 mV a code at the input (2.4 to 4.0 mV at the output, judged to 0.1 uV), and a part whose nearest code lies beyond ±15. A refused part is not trimmed, and its refusal names the reason (reading, step or range). Note that a dead bit 0 or 1 leaves the step inside the window, so the two readings cannot find it.
 
-`make trim-yield` runs the same routine on 10 000 model instances for each corner. Each instance's offset and DAC step are drawn from the spread of the 90 mismatch samples of a sign-off run, the tester's reading is the mean of 64 conversions with the model's noise, and the drift of the offset from 27 C and 1.8 V to the corner's supply and temperature is a least-squares fit over that corner's samples.
+`make trim-yield` runs the same routine on 10 000 model instances for each corner. Each instance's offset and DAC step are drawn from the spread of the 90 mismatch samples of a sign-off run, the tester's reading is the mean of 64 conversions with the model's noise, and the drift of the offset from 27 C and 1.8 V to the corner's supply and temperature is a least-squares fit over that corner's samples. A refused instance counts against the yield, and the refusals are printed by reason.
 
 On the CI run of commit 2111edd:
 

@@ -101,3 +101,43 @@ The first power-up and enable testbenches for the datasheet fed iref from an ide
 ## Slew rate read from the feedthrough kick
 
 The model's first slew rate was the steepest slope of the ±0.7 V steps within 30 ns of the clock edge, which is the kick that charge through the capacitors gives the output as p2 closes, 0.35 ns after the edge, and not the amplifier's current. The slope is now taken once the output is back from that kick at its level at the edge, which gives 73 V/us at tt (CI run of commit 2111edd).
+
+## Held amplifying phase lost on a mismatch sample
+
+At ff, 1.9 V, −20 C with low R and C, mismatch sample 1 of the loops testbench found its operating point with the outputs at 1.05 and 1.11 V, 130 mV above vcmo, and the inputs at 1.0 V instead of vcmi, so the testbench refused the sample. Newton failed from ngspice's zero start, gmin and source stepping failed too, and ngspice fell back to a transient to find an operating point. That transient stops long before the 10 GΩ servo on cmc and the 100 MΩ input paths have settled. The nominal run and sample 2 converged directly. A .nodeset in benches/p2hold.cir starts the outputs at vdd/2 and the inputs at vdd/3, and the same sample then converges through gmin stepping to 0.7 mV from vcmo, with the nominal run and sample 2 unchanged to the last printed digit (the sample's deck run again by hand with the sign-off run's ngspice start-up file).
+
+## Start-up figure set by the solver tolerance
+
+startup_cm at ff read 2.70 mV at ngspice's default reltol of 1e-3, against 4.2 mV in the power-up testbench at reltol 1e-4. At reltol 5e-4, 2.5e-4 and 1.25e-4 it read 3.41, 4.24 and 4.18 mV (startup testbench at ff on the working tree over commit 4ee3f4a), so the figure only stops moving below 2.5e-4. The startup testbench now runs at reltol 1.25e-4, and `make startup-tolerance` runs it again at half of that at tt, ss and ff.
+
+## Trim routine passing parts it could not trim
+
+The production trim routine took a measured step of 0.3 to 2.0 mV a code at the input and clamped its code to ±15. A DAC whose bit 3 is dead reads 0.373 mV a code from codes 0 and +15, so a part with +3.0 mV of offset was trimmed to code −8, where the DAC gives nothing, and kept its +3.0 mV. An offset of +30 mV was clamped to code −15 and left +18 mV. Readings went through float(), which also takes "1_2e-3", non-ASCII digits and "nan". The routine now refuses a step outside 0.6 to 1.0 mV a code at the input, a part whose nearest code lies beyond ±15, and a reading that is not an ASCII decimal number in volts, and each refusal carries its reason. A dead bit 0 or 1 still reads inside the window (0.75 and 0.69 mV a code for a 0.8 mV DAC), because two readings cannot tell it from a small step.
+
+## Trim span read on one side
+
+The offset command took the DAC's step and span from codes 0 and +15, so the half of the DAC behind the sign bit was never read in sign-off, although the span row holds the range each way. The command now also reads code −15 in the same transient, right after the routine's reading at +15, and dac_span_mv is the smaller side. From +15 to −15 only the sign bit changes and the DAC currents stay on, so the first period already reads within 0.3 uV of the settled value, where a change from code 0 to +15 overshoots by 0.15 mV at the input and needs about six periods. The reading costs three periods, 1056 of 11 328 time points at tt with nominal devices, against 2125 points and a reading still 0.7 uV off for six periods at the end of the trim transient.
+
+## Amplifier gates floating with en low
+
+With en low the bias generator turned its own lines off, but cmc, vcmo and the boost amplifiers' outputs on the cascode gates kept whatever charge they held, and the inner nodes of the vbn and cmref diodes (bnx, crx) were pushed to about −0.24 V by their falling gates. On the standby testbench at ff after a run with en high, cmc sat at 0.55 V on the steering devices, bnp and bnn at 0.76 to 0.80 V and bpp and bpn at 0.43 to 0.51 V, and the supply current was still falling (1.39 uA over the last three periods of 3 us, 0.094 uA below the three before; standby testbench at ff on commit 4ee3f4a's netlists). Minimum devices in kirb_bias, gated by en and its complement, now hold cmc, bnp, bnn, bnx and crx at ground and bpp and bpn at vdd. vcmo was first held at ground, which added 0.28 uA at ff because the divider's pfet switch then leaked across the full supply. It is held at vdd instead, where the divider's nfet switch takes the supply and leaks 0.2 nA (DC operating point with en low at ff, 1.55 against 1.26 uA in all). After 8.45 us with en low the standby testbench now reads 1.41 uA at ff, still 0.3 % below the three periods before, where commit 4ee3f4a's netlists read 1.23 uA with p1 held.
+
+## Disabled stage held in p1
+
+request1 was NOR(clk1, enb), so en low requested p1 and held p1 and p1e high. The input switches stayed closed and each input kept its 2 pF sampling capacitor, with the top plates on vcmi at ground. On the standby testbench at ff the input drew 1.62 uA peak from a 0.2 V differential sine at 1.25 MHz. request1 is now NAND(clk1, en), built as request2, and every phase is low with en low. The same input then draws 0.026 uA. With en high the clocks testbench at tt puts p1's rising edge 83 ps earlier and its falling edge 10 ps later than before (working tree over commit 4ee3f4a).
+
+## Slow doublet read as the main loop
+
+The two-exponential fit of the small step named the larger term the main loop. A synthetic settle record with a main loop of 8 ns and a doublet of 12 ns carrying 55 % of the small step read tau_main_ns 12 and doublet_ratio 0.667, and the doublet row passed where the true ratio is 1.5. The output alone cannot tell the two terms apart once the smaller carries a large share, and the full-scale step's tail gives no independent label, because a slow doublet of that size dominates it. When the smaller term carries more than a quarter of the small step, the slower term is now taken for the doublet, so such a record reads 1.5 and fails the row. The drawn core's doublet shares are 3 to 9 %, and its figures at tt, ss and ff at −20 C and 85 C and the planted slow-doublet fault's at ss (1.49 and 1.73) are unchanged (settle testbench on commit 4ee3f4a's netlists).
+
+## Missing step read as settled
+
+With the outputs held flat where the −1.0 V step should be, the settle testbench's post script printed final_neg_v 0.999955 and error_pct from the +1.0 V step alone. It now refuses the run when any of the ±1.0 V and ±0.7 V steps ends more than 1 % from its level, after the output of the last plain period's p2 (no input) is subtracted, so a mismatch sample's offset is not taken for a missing step. Under the crossed CMFB references the worst step is 0.82 % off at ff and 85 C, and every run keeps its figures.
+
+## Doublet under the output's floor
+
+At ff, 1.7 V, 85 C with low R and C, mismatch sample 1, the output's small step is one exponential of 8.29 ns down to its floor (second term −4.3e-7 V), so the doublet row had no figure. The boost loops' doublets are still resolved on the nets they hold (2.23 ns on the folding nodes, 3.04 ns on the upper folding nodes). The row now reads the slower of the two over the output's time constant, 0.367, and the settle testbench prints doublet_from_loops 1 beside it. This is a reading on the nets that share the output's poles, not a proven bound. If either loop's fit is refused as well, the row has no figure and fails. Sample 2 keeps its figure from the output (0.282).
+
+## Noise integrated over a short record
+
+The noise figure integrated whatever span .noise gave it, and the ff record cut at 100 MHz read 121.0 uV instead of 123.7 uV. input_noise_uv now refuses a record that does not reach from 1 kHz to 1 GHz.
