@@ -62,7 +62,8 @@ layout:
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/kirb_ota.tcl < /dev/null > magic.log 2>&1
 	test -s build/gds/kirb_ota.gds || { tail -20 build/magic/magic.log; exit 1; }
 
-# Magic's netlist with the fingers of each transistor joined, which simulates three times faster
+# Magic's netlist with the fingers of each transistor joined, which the stage testbench runs in about
+# half the CPU time of the per-finger one (make joined)
 extract: layout
 	signoff extract signoff/kirb_ota.toml kirb_ota
 	mkdir -p build/pex

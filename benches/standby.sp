@@ -27,6 +27,11 @@ cloadn voutn 0 1p
 
 xdut vinp vinn voutp voutn iref clk1 clk2 en trim4 trim3 trim2 trim1 trim0 vdd 0 kirb
 
+* both phases are low at t = 0, so the top plates touch only capacitors, gates and off switches and
+* the operating point leaves them to leakage; the initial point holds them near vcmi, where the first
+* p1 puts them (left free, one mismatch sample at ff started at 24 V and never recovered)
+.ic v(xdut.topp)={vdd/3} v(xdut.topn)={vdd/3}
+
 * en low for 8.45 us, by which the supply current falls by less than 0.3 % a window of three periods at ff
 .control
 set num_threads=1

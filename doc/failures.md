@@ -141,3 +141,7 @@ At ff, 1.7 V, 85 C with low R and C, mismatch sample 1, the output's small step 
 ## Noise integrated over a short record
 
 The noise figure integrated whatever span .noise gave it, and the ff record cut at 100 MHz read 121.0 uV instead of 123.7 uV. input_noise_uv now refuses a record that does not reach from 1 kHz to 1 GHz.
+
+## Top plates floating at the initial point
+
+In the CI run of commit 61c5c52 the offset testbench refused ff mismatch sample 11: at its first reading, at 1.8 V and 27 C, both outputs sat at 0.15 V, 748 mV below vcmo, and stayed there. Every testbench that starts with the supply on begins its transient from a DC operating point taken with clk1 and clk2 low, where the top plates touch only capacitors, the pair's gates and off switches, and their level is left to leakage and gmin. In that sample's libngspice session the operating point put topp at 24 V and topn at 2.0 V. The top-plate switch cannot take that charge back below its gate, so the pair stayed off, vcmi was pulled up to 1.3 V in every p1, and the common-mode loop held the outputs at the bottom (the sample's deck run again by hand with the sign-off run's ngspice start-up file; ngspice in batch mode found a different operating point for the same deck and recovered). The same sample passed in the CI run of commit 4ee3f4a, before the devices for en low were added to the bias and clock generators; which change moved the operating point was not traced. The stage, settle, offset, standby, clocks and enable testbenches now hold both top plates at vdd/3 in the operating point with .ic, close to vcmi, where the first p1 puts them anyway, and a pytest case requires that of every stage testbench whose supply starts on. Sample 11 then reads 0.87 mV untrimmed and 0.096 mV trimmed, and the stage testbench at tt moves from 0.00094598 to 0.0010844 %FS. The testbenches that ramp the supply from 0 V start every node at 0 V and need no such hold.
