@@ -35,6 +35,11 @@ bservon 0 outn i = 5m*(v(vcmo) - target/2 - v(fn))
 * common-mode current, which is where the common-mode feedback would hold it
 vcmc cmc cmref 0
 
+* vac's dc value is then stepped until the servo carries no differential current
+* either, so that a mismatch sample's own offset is cancelled at the inputs, as
+* the stage's feedback cancels it, instead of being held by the servo, which
+* missed its target by up to 1.3 mV at 5 mS
+
 .control
 set num_threads=1
 let ok = 1
@@ -47,6 +52,7 @@ foreach point -0.7 0 0.7 -1.0 1.0
   destroy all
 
   * two trial values of cmc, then the interpolated one
+  alter vac dc = 0
   alter vcmc dc = 0
   op
   let cmerr0 = (v(outp) + v(outn))/2 - v(vcmo)
@@ -56,6 +62,17 @@ foreach point -0.7 0 0.7 -1.0 1.0
   let cmerr1 = (v(outp) + v(outn))/2 - v(vcmo)
   let shift = -{$plot0}.cmerr0*10m/(cmerr1 - {$plot0}.cmerr0)
   alter vcmc dc = $&shift
+  op
+
+  * the same for the differential input, from the servo's point and one 10 uV off it
+  let outd0 = v(outp) - v(outn)
+  set plotd = $curplot
+  alter vac dc = 10u
+  op
+  let outd1 = v(outp) - v(outn)
+  let vos = 10u*($point - {$plotd}.outd0)/(outd1 - {$plotd}.outd0)
+  set vosplot = $curplot
+  alter vac dc = $&vos
   op
   let outd = v(outp) - v(outn)
   let cmerr = (v(outp) + v(outn))/2 - v(vcmo)
@@ -71,7 +88,8 @@ foreach point -0.7 0 0.7 -1.0 1.0
   let outd = {$opplot}.outd
   let cmerr = {$opplot}.cmerr
   let vsd = {$opplot}.vsd
-  echo "point $point: gain $&gain dB, output $&outd V, common-mode error $&cmerr V"
+  let vos = {$vosplot}.vos
+  echo "point $point: gain $&gain dB, output $&outd V, common-mode error $&cmerr V, input correction $&vos V"
   if abs(outd - $point) > 1m
     echo "servo missed the differential target"
     let ok = 0

@@ -61,7 +61,7 @@ The PMOS pair (200 um a side at L = 0.25 um, drawn as 32 fingers of 6.25 um) tak
 | kirb_bias (with iref, the vcmo divider and the DAC reference) | 130 uA |
 | whole stage, clocks running (stage testbench at tt, the CI run of commit bd15308) | 1.05 mA, 1.89 mW |
 
-kirb_bias mirrors iref into replicas of every bias line. vbp and vbn are low-voltage cascode diodes whose cascodes hold a replica folding node at the level of the real one. vcp comes from a diode on a res_high_po resistor of 0.22 V and vcn from one of 33.8 kΩ, which puts the folding nodes at 0.26 to 0.27 V and keeps the sinks clear of triode, where their noise rises. vcmi comes from a replica of one pair finger's Vsg below a 0.37 V drop, so the tail keeps 0.31 to 0.39 V over the corners (gain testbench, the CI run of commit bd15308). The vbp diode and the branches that copy it are drawn in 10 um fingers, the finger width of the drawn sources and tail, because a 10 um pfet at L = 1 um carries 6 % more current per micron than a 200 um one. The vbn diode is 15 um wide against the 10 um fingers of the sinks, which differ by 0.3 % per micron (single-device width checks at tt and 27 C, run outside the testbenches).
+kirb_bias mirrors iref into replicas of every bias line. vbp and vbn are low-voltage cascode diodes whose cascodes hold a replica folding node at the level of the real one. vcp comes from a diode on a res_high_po resistor of 0.22 V and vcn from one of 33.8 kΩ, which puts the folding nodes at 0.26 to 0.27 V and keeps the sinks clear of triode, where their noise rises. vcmi comes from a replica of one pair finger's Vsg below a 0.37 V drop, so the tail keeps 0.31 to 0.39 V over the corners (gain testbench, the CI run of commit bd15308). The vbp diode and the branches that copy it are drawn in 10 um fingers, the finger width of the drawn sources and tail, because a 10 um pfet at L = 1 um carries 5.4 % more current per micron than a 200 um one. The vbn diode is 15 um wide against the 10 um fingers of the sinks, and an nfet at L = 2 um carries 0.39 % more current per micron at 15 um than at 10 um (`make widths`, single devices at tt and 27 C).
 
 ## Layout
 
@@ -76,7 +76,7 @@ kirb_ota is drawn flat with both boost amplifiers, 90 um by 317 um (28 885 um²)
 
 `signoff run signoff/kirb_ota.toml` judges the core alone: DRC with the PDK's KLayout deck and with Magic's full rules, LVS with netgen, a capacitance-only extraction, and the gain row on the extracted core at tt, ss and ff. In the CI run of commit bd15308 it passed every check (SIGNOFF PASS), with a gain of 119.6 dB at tt, 105.2 dB at ss and 110.9 dB at ff against 85 dB. Its fault check plants a p-side cascode gated from the n-side boost output and sees LVS fail.
 
-Every row of the stage runs on this extracted core. `make extract` takes the netlist from `signoff extract` and joins the fingers of each transistor (kirb/netlist.py) into one instance with m and mult set to the finger count and the mean source and drain areas, so the totals are kept and the PDK's mismatch sees the whole gate area. The stage testbench at tt gives the same error and offset on the joined netlist as on the per-finger one in a third of the CPU time.
+Every row of the stage runs on this extracted core. `make extract` takes the netlist from `signoff extract` and joins the fingers of each transistor (kirb/netlist.py) into one instance with m and mult set to the finger count and the mean source and drain areas, so the totals are kept and the PDK's mismatch sees the whole gate area. `make joined` runs the stage testbench at tt on both. On commit 68043aa it gave the same error at every input common mode to the five printed digits, and offsets that differ by at most 0.7 nV at the input, in 73.6 s of CPU time on the joined netlist against 140.2 s on the per-finger one.
 
 ## Doublet
 
@@ -131,14 +131,14 @@ Every row that the sign-off corners hold is met at the crossings. The 70 ns stre
 
 ## Set-up
 
-The tools are those of the machine image: ngspice 45 with libngspice, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not contain. Python needs numpy, scipy, pytest and matplotlib (`python3 -m pip install -r requirements.txt`).
+The tools are those of the machine image: ngspice 45 with libngspice, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not contain. On such a machine these two commands are the whole set-up:
 
 ```
 make sim     # the stage testbench at the typical corner
 make test    # the tests of the measurement, model, netlist, trim and plot code
 ```
 
-`make` builds the layout and the extracted netlist, which every bench needs. `make signoff` runs `signoff run signoff/kirb.toml`, every row at every corner. On this machine `.ci/run` on a clean clone of commit 70d266d, with an empty HOME, took 1633 s wall and 169 CPU minutes on 8 cores, most of it in the 90 offset samples. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
+Each first installs the Python packages of requirements.txt (numpy, scipy, pytest, matplotlib) with pip, and `make sim` builds the layout and the extracted netlist, which every bench needs. `make signoff` runs `signoff run signoff/kirb.toml`, every row at every corner. On this machine `.ci/run` on a clean clone of commit 70d266d, with an empty HOME, took 1633 s wall and 169 CPU minutes on 8 cores, most of it in the 90 offset samples. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
 ## Testbenches
 
@@ -161,7 +161,7 @@ The p2-held testbenches (loops, noise) tie each amplifier input to vcmi through 
 
 In startup and biasramp the reference current falls to zero over the last 0.2 V below the supply, as a mirror's output would, because an ideal source drives iref far above the supply while en is low. Both judge start-up from outside the drawn core: the bias branches of kirb_bias, the boost outputs' common mode against vcn and vcp, and, in startup, the folding level against its replica and cmc against cmref.
 
-Four make targets run outside CI. `make characterize` runs the clock-phase, power-up, enable and trim DAC testbenches of benches/datasheet.toml at tt, ss and ff (the DAC at tt only) for the datasheet, `make plots` draws the datasheet's plots from a sign-off run and that characterisation, and `make trim-yield` is described under offset trim. Two more decks run outside CI. `make ramp20` ramps the supply over 20 us with the clocks running; on commit 6d075e3 at tt the output common mode was 3.1 mV from vcmo 1 us after the ramp and 2.4 mV after 4 us. `make gamma` gives the excess noise factor of a sink and a pair finger at 85 C; on the same commit it gave 2.24 for the sink (L = 2 um at 0.23 V) and 0.83 for the pair finger.
+Besides `make crossings`, eight make targets run outside CI. `make characterize` runs the clock-phase, power-up, enable and trim DAC testbenches of benches/datasheet.toml at tt, ss and ff (the DAC at tt only) for the datasheet, `make plots` draws the datasheet's plots from a sign-off run and that characterisation, and `make trim-yield` is described under offset trim. `make widths` and `make joined` give the figures quoted under amplifier and layout. `make startup-tolerance` runs the startup testbench at its own reltol of 1.25e-4 and at half of it: on commit 68043aa it read startup_cm 4.3265 and 4.3351 mV at tt, 5.0115 and 5.0270 mV at ss and 4.2015 and 4.2054 mV at ff, so halving the tolerance moves the row by at most 0.016 mV. At the default reltol of 1e-3 the same row read 2.70 mV at ff (doc/failures.md). `make ramp20` ramps the supply over 20 us with the clocks running; on commit 6d075e3 at tt the output common mode was 3.1 mV from vcmo 1 us after the ramp and 2.4 mV after 4 us. `make gamma` gives the excess noise factor of a sink and a pair finger at 85 C; on the same commit it gave 2.24 for the sink (L = 2 um at 0.23 V) and 0.83 for the pair finger.
 
 ## Files
 

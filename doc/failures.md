@@ -145,3 +145,7 @@ The noise figure integrated whatever span .noise gave it, and the ff record cut 
 ## Top plates floating at the initial point
 
 In the CI run of commit 61c5c52 the offset testbench refused ff mismatch sample 11: at its first reading, at 1.8 V and 27 C, both outputs sat at 0.15 V, 748 mV below vcmo, and stayed there. Every testbench that starts with the supply on begins its transient from a DC operating point taken with clk1 and clk2 low, where the top plates touch only capacitors, the pair's gates and off switches, and their level is left to leakage and gmin. In that sample's libngspice session the operating point put topp at 24 V and topn at 2.0 V. The top-plate switch cannot take that charge back below its gate, so the pair stayed off, vcmi was pulled up to 1.3 V in every p1, and the common-mode loop held the outputs at the bottom (the sample's deck run again by hand with the sign-off run's ngspice start-up file; ngspice in batch mode found a different operating point for the same deck and recovered). The same sample passed in the CI run of commit 4ee3f4a, before the devices for en low were added to the bias and clock generators; which change moved the operating point was not traced. The stage, settle, offset, standby, clocks and enable testbenches now hold both top plates at vdd/3 in the operating point with .ic, close to vcmi, where the first p1 puts them anyway, and a pytest case requires that of every stage testbench whose supply starts on. Sample 11 then reads 0.87 mV untrimmed and 0.096 mV trimmed, and the stage testbench at tt moves from 0.00094598 to 0.0010844 %FS. The testbenches that ramp the supply from 0 V start every node at 0 V and need no such hold.
+
+## Gain testbench refusing mismatch samples
+
+In `make crossings` on commit 68043aa the gain testbench gave no figure for sample 1 at three of the five crossings: its output servo missed the differential target by 0.85 to 1.25 mV and the testbench refused the point. The amplifier's inputs were held at vcmi exactly, so a sample's own offset of 1 to 2 mV was held by the servo's 5 mS instead of being cancelled at the inputs, as the stage's feedback cancels it. The testbench now steps vac's DC value, as it steps cmc, until the servo carries no differential current, and prints that input correction with each point. Every point then lands on its target, the nominal runs move by less than 1 uV of input and keep their gain to the printed digit, and ff, 1.9 V, −20 C sample 1 reads 105.2 dB at −0.7 V against 105.3 dB before (gain testbench at that crossing with two samples). The samples' gain at ±0.7 V stays well under the nominal run's, 105 to 106 dB against 121 dB there, with the servo carrying no differential current, so the drop belongs to the mismatched amplifier and not to the testbench; which devices cause it was not traced. The gain row is judged without mismatch.
