@@ -117,3 +117,88 @@ The whole stage on schematics was reviewed device by device, with its testbenche
      - ``make crossings`` runs the stage, settle, gain, loops, noise, biasramp and offset testbenches at five crossings with two mismatch samples.
      - make crossings, figures in the README
      - every row met at the five crossings (make crossings on the design of commit bd15308), noise 125.1 uV worst at ff, 1.7 V, 85 C with low R and C; settle_70ns (stretch) missed at both crossings with high R and C; two of ten mismatch samples give no figure for one testbench, listed as pending
+
+Second reading of the signed-off stage
+--------------------------------------
+
+The signed-off stage was read again, block by block, with its testbenches, post scripts and production trim routine, and the post scripts and the routine were fed synthetic and damaged records. The cases below held and were mended. Each result names its run; CI runs are on a clean clone with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 18 14
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result so far
+   * - startup_cm at ff read 2.70 mV at ngspice's default reltol and 4.2 mV in the power-up testbench at reltol 1e-4, so the row's figure depended on the solver tolerance.
+     - measurement uncertain
+     - The startup testbench runs at reltol 1.25e-4. At reltol 1e-3, 5e-4, 2.5e-4 and 1.25e-4 ff read 2.70, 3.41, 4.24 and 4.18 mV (working tree over commit 4ee3f4a), and halving 1.25e-4 moves the row by at most 0.016 mV.
+     - startup row; ``make startup-tolerance``
+     - 4.3265 and 4.3351 mV at tt, 5.0115 and 5.0270 mV at ss, 4.2015 and 4.2054 mV at ff (make startup-tolerance on commit 68043aa); row met, 5.01 mV worst, at ss (CI run of commit d3ad241)
+   * - At ff, 1.9 V, −20 C sample 1 the loops testbench refused its held-p2 operating point, 130 mV above vcmo: Newton and both stepping methods failed and ngspice fell back to a short transient.
+     - a bench that cannot measure a legal part
+     - A .nodeset in the held-p2 circuit starts the outputs at vdd/2 and the amplifier inputs at vdd/3.
+     - loops, boostcm and noise testbenches at every corner and crossing sample
+     - that sample converges 0.7 mV from vcmo, the nominal run and sample 2 unchanged to the printed digit (the sample's deck by hand); every sample gives its loops figures (make crossings on commit d3ad241)
+   * - At ff, 1.7 V, 85 C with low R and C sample 1 the output's small step was one exponential down to the fit floor, so the doublet row had no figure.
+     - a bench that cannot measure a legal part
+     - Under the floor the row reads the slower boost loop's doublet on its own nets over the output's time constant and prints doublet_from_loops 1. This is a reading on nets that share the output's poles, not a proven bound.
+     - settle testbench; tests/test_post.py
+     - 0.367 on that sample (settle testbench on commit 4ee3f4a's netlists); in make crossings on commit d3ad241 every sample gives a doublet figure from the output itself, and two read above 1.0 (1.24 and 2.20), listed as crossing_doublet in signoff/pending
+   * - The gain testbench held the amplifier's inputs at vcmi, so a mismatch sample's offset was held by the output servo, which then missed its target by up to 1.25 mV and the sample gave no figure.
+     - a bench that cannot measure a legal part
+     - The testbench steps the input's DC value until the servo carries no differential current, as it steps cmc for the common mode.
+     - gain testbench at every crossing sample
+     - every sample gives a gain; 89.2 dB worst with mismatch, at ff, 1.7 V, 85 C with low R and C sample 1, against 106.0 dB nominal there (make crossings on commit d3ad241)
+   * - Every testbench that starts with the supply on took its initial point with both phases low, where the top plates float; ff sample 11 of the offset testbench started topp at 24 V and held both outputs 748 mV below vcmo.
+     - a bench that cannot measure a legal part
+     - The stage, settle, offset, standby, clocks and enable testbenches hold both top plates at vdd/3 in the initial point with .ic.
+     - tests/test_benches.py; offset testbench at every sample
+     - found in the CI run of commit 61c5c52; that sample reads 0.096 mV trimmed (offset testbench at ff with twelve samples); every offset row has its 90 figures, 0.40 mV trimmed and 0.94 mV at the corner worst (CI run of commit d3ad241)
+   * - The README gave single-device width checks and the joined netlist's speed with no run behind them.
+     - a claim without its evidence
+     - ``make widths`` and ``make joined`` reproduce both, and the README quotes their output.
+     - make targets
+     - pfet at L = 1 um: 10 um carries 5.45 % more current per micron than 200 um; nfet at L = 2 um: 15 um 0.39 % more than 10 um (make widths); same stage error on both netlists, 73.6 s against 140.2 s of CPU time (make joined on commit 68043aa)
+   * - With en low, cmc, vcmo, the cascode gates and two inner bias nodes floated, so the steering devices and cascodes stayed on and the supply current with en low depended on history.
+     - standby current depends on history
+     - Minimum devices in kirb_bias, gated by en and its complement, hold cmc, bnp, bnn and the inner nodes at ground, and bpp, bpn and vcmo at vdd.
+     - standby testbench at tt, ss and ff after 1.55 us with en high; own row standby_current (at most 3 uA)
+     - 0.046, 0.035 and 1.41 uA at tt, ss and ff after en high (CI run of commit d3ad241); en-low start 0.0056, 0.0002 and 1.26 uA at tt, ss and ff (make characterize on commit d3ad241)
+   * - request1 was NOR(clk1, enb), so en low held p1 and p1e high, and a disabled stage kept its 2 pF sampling capacitors on the column bus.
+     - a disabled stage loads the bus
+     - request1 is NAND(clk1, en), built as request2, so every phase is low with en low.
+     - own rows standby_phases (at most 0.1 V) and standby_input (at most 0.2 uA); planted fault with request1 left on NOR
+     - phases at most 0.059 mV and input current at most 0.030 uA with en low (CI run of commit d3ad241); the planted fault fails standby_phases, 1.7 to 1.9 V
+   * - A slow doublet that carries more than half of the small step swapped the fit's labels: 8 ns main loop and 12 ns doublet at 55 % read 0.667 against 1.5.
+     - a row that cannot fail
+     - When the smaller term carries more than a quarter of the small step, the slower term is taken for the doublet.
+     - tests/test_post.py; planted fault with boostp's compensation at ten times its size
+     - records with a slow doublet carrying 30 to 70 % of the small step read the true ratio, above 1.0, or give no figure, and fail the row (pytest); the planted fault reads 1.49 to 1.78 (CI run of commit d3ad241)
+   * - The production trim accepted a step of 0.3 to 2.0 mV a code (a dead bit 3 reads 0.373 mV and was trimmed to −8), clamped +30 mV to code −15, and parsed "1_2e-3" and non-ASCII digits.
+     - accepts bad input
+     - kirb/trim.py refuses a step outside 0.6 to 1.0 mV a code at the input, a code beyond ±15 and a reading that is not an ASCII decimal number in volts, each with its reason; make trim-yield counts refusals.
+     - tests/test_trim.py; make trim-yield
+     - dead bits 2 and 3, +30 mV and the garbled readings are refused (pytest); no model instance refused, 100 % yield at tt, ss and ff (make trim-yield on the CI run of commit d3ad241); a dead bit 0 or 1 still reads inside the window, stated in the datasheet
+   * - The post scripts' clock edges could move (P1_END 94 to 60 ns, P2_END 195 to 150 ns, the +1.0 V edge by 5 ns, the 70 ns reading to 90 ns) without a test failing.
+     - tests that cannot catch a swapped edge
+     - Known-answer tests build their records from the decks' own clock sources, parsed from the PWL, and assert error_pct and error70_pct against the analytic response; stage() is tested with a known offset, gain error and supply current.
+     - tests/test_post.py
+     - each of the four mutations fails three tests (scratch copies of benches/post.py, run while commit 61c5c52 was prepared)
+   * - With the outputs held flat where the −1.0 V step should be, the settle script printed final_neg_v 0.999955 and judged the +1.0 V step alone.
+     - a row that judges half its stimulus
+     - The settle script refuses a run in which a ±1.0 V or ±0.7 V step ends more than 1 % from its level, after the output with no input is subtracted.
+     - tests/test_post.py
+     - the damaged records are refused (pytest); every settle run in the CI run of commit d3ad241 keeps its figures
+   * - The offset testbench read the DAC only at codes 0 and +15, so the sign bit's half was never read.
+     - a figure measures half its row
+     - The same session reads code −15 after the routine's two readings; dac_span_mv is the smaller side and the step is printed from both.
+     - offset command; rows dac_step, dac_step_neg and dac_span
+     - steps 0.75 to 0.85 mV a code on both sides of code 0, and 11.2 to 12.7 mV on the smaller side, over the 90 samples (CI run of commit d3ad241)
+   * - The boost amplifiers' own common-mode loops had no phase margin figure, and the noise figure integrated whatever span it was given.
+     - a stability the specification asks to show
+     - benches/boostcm.py breaks each boost amplifier's common-mode loop at its gates and probes it; input_noise_uv refuses a record that does not span 1 kHz to 1 GHz.
+     - own row boost_cm_phase_margin (at least 45°) at −20 C and 85 C; tests/test_netlist.py and tests/test_measure.py
+     - 78.4° worst, at tt and −20 C (CI run of commit d3ad241); the cut record is refused (pytest)

@@ -12,8 +12,8 @@ sys.path.insert(0, str(BENCHES))
 import ds_post  # noqa: E402
 
 from kirb import measure  # noqa: E402
+from records import VDD, printed, write_wrdata  # noqa: E402
 
-VDD = 1.8
 RAMP = 1e-9
 VCMO = 0.8
 VOD = 0.02
@@ -22,28 +22,6 @@ CM_OFFSET = 3.5e-3
 # supply ramp of ds_powerup.sp and en step of ds_enable.sp
 SUPPLY_RISE = 5e-6
 EN_RISE = 1.0005e-6
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    np.savetxt(path, table, fmt="%.12e", header=" ".join(names), comments="")
-    return path
-
-
-def printed(capsys):
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
-
-
-@pytest.fixture
-def run(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    return tmp_path
 
 
 # edges

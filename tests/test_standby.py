@@ -10,33 +10,11 @@ sys.path.insert(0, str(BENCHES))
 import post  # noqa: E402
 
 from kirb import measure  # noqa: E402
+from records import VDD, printed, write_wrdata  # noqa: E402
 
-VDD = 1.8
 FALL = 1.55e-6
 END = 10e-6
 STEP = 1e-9
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    np.savetxt(path, table, fmt="%.12e", header=" ".join(names), comments="")
-    return path
-
-
-def printed(capsys):
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
-
-
-@pytest.fixture
-def run(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    return tmp_path
 
 
 def record(end=END, fall=FALL):

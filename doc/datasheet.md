@@ -2,7 +2,7 @@
 
 KIRB is a fully differential switched-capacitor gain stage for the readout chain of a CMOS image sensor, built as a hard macro on SKY130 (sky130_fd_pr, 1.8 V devices). It samples a differential input on 2 pF per side, transfers the charge onto 0.5 pF, and drives the ADC's 1 pF sampling load with a gain of +4 at 5 MS/s. The main amplifier is a folded cascode with a PMOS input pair whose NMOS and PMOS cascodes are each held by a gain-boost amplifier. The input-referred offset is trimmed once in production test through a 5-bit current DAC on the folding nodes.
 
-Every figure below names its source: the extracted core (kirb_ota with both boost amplifiers from its layout, the other blocks from their schematics, which have no layout), the schematic alone, or the Python model. Unless a row says otherwise, figures come from `signoff run signoff/kirb.toml` in the CI run of commit 2111edd, and the CI runs of commits 0cfe46a and 70d266d gave the same figure in every row. The corners are tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks.
+Every figure below names its source: the extracted core (kirb_ota with both boost amplifiers from its layout, the other blocks from their schematics, which have no layout), the schematic alone, or the Python model. Unless a row says otherwise, figures come from `signoff run signoff/kirb.toml` in the CI run of commit d3ad241. The corners are tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks.
 
 ## Block diagram
 
@@ -57,28 +57,29 @@ Minimum and maximum are taken over the corners and temperatures named in the las
 
 | Characteristic | Min | Typ | Max | Unit | Conditions | Source |
 |---|---|---|---|---|---|---|
-| Transfer error, largest deviation from 4 x input, offset removed | 0.0013 | 0.0015 | 0.0054 | %FS | tt, ss, ff; staircase of ±0.175 V | extracted |
-| Transfer error at the ends of the input common-mode range | 0.0016 | | 0.0065 | %FS | ss at 0.5, 1.1 and 1.3 V | extracted |
+| Transfer error, largest deviation from 4 x input, offset removed | 0.0011 | 0.0011 | 0.0039 | %FS | tt, ss, ff; staircase of ±0.175 V | extracted |
+| Transfer error at the ends of the input common-mode range | 0.0014 | | 0.0055 | %FS | ss at 0.5, 1.1 and 1.3 V | extracted |
 | Settling error of a 1.0 V step, 90 ns after clk2 rises | 0.00015 | 0.0071 (85 C) | 0.029 | % | tt, ss, ff at −20 and 85 C | extracted |
-| Settling error of the same step at 70 ns | 0.0031 | 0.060 (85 C) | 0.163 | % | as above | extracted |
-| Final value of the 1.0 V step (p2 held 500 ns) | 0.99996 | | 1.00002 | V | as above | extracted |
+| Settling error of the same step at 70 ns | 0.0031 | 0.060 (85 C) | 0.164 | % | as above | extracted |
+| Final value of the 1.0 V step (p2 held 500 ns) | 0.99994 | | 1.00004 | V | as above | extracted |
 | Main loop time constant, ±12.5 mV step | 6.43 | 8.79 (85 C) | 9.69 | ns | as above | extracted |
-| Doublet time constant over the main loop's | 0.172 | 0.198 (85 C) | 0.304 | | as above | extracted |
+| Doublet time constant over the main loop's | 0.173 | 0.199 (85 C) | 0.305 | | as above | extracted |
 | Amplifier DC gain over ±0.7 V output | 105.2 | 114.96 (85 C) | 122.9 | dB | as above | extracted |
 | Amplifier DC gain at ±1.0 V output | 90.5 | 111.1 | 111.1 | dB | tt, ss and ff at their own temperature | extracted (model testbench) |
 | Main loop phase margin | 88.1 | 88.8 (85 C) | 91.1 | deg | as above | extracted |
 | Common-mode loop phase margin | 80.6 | 87.8 (85 C) | 89.5 | deg | as above | extracted |
-| Boost loop phase margin, lower of the two | 57.9 | 61.3 (85 C) | 62.8 | deg | as above | extracted |
+| Boost loop phase margin, lower of the two | 57.9 | 61.4 (85 C) | 62.8 | deg | as above | extracted |
+| Boost amplifiers' own common-mode loops, lower of the two | 78.4 | 80.0 (85 C) | 81.1 | deg | as above | extracted |
 | Input-referred noise, .noise estimate with kT/C | 109.7 | 115.3 | 123.7 | uV rms | tt, ss, ff at 85 C | extracted |
-| Offset before trim | 0.016 | | 4.69 | mV | 90 mismatch samples, tt, ss, ff | extracted |
-| Offset after trim, 27 C and 1.8 V | 0.004 | | 0.44 | mV | 90 samples | extracted |
-| Offset with the same code at the corner's supply and temperature | 0.002 | | 0.79 | mV | 90 samples | extracted |
-| Trim step | 0.72 | | 0.86 | mV a code | 90 samples | extracted |
-| Trim range each way | 10.8 | | 12.9 | mV | 90 samples | extracted |
+| Offset before trim | 0.078 | | 4.56 | mV | 90 mismatch samples, tt, ss, ff | extracted |
+| Offset after trim, 27 C and 1.8 V | 0.006 | | 0.40 | mV | 90 samples | extracted |
+| Offset with the same code at the corner's supply and temperature | 0.018 | | 0.94 | mV | 90 samples | extracted |
+| Trim step, from code 0 to +15 and to −15 | 0.75 | | 0.85 | mV a code | 90 samples | extracted |
+| Trim range, the smaller of the two sides | 11.2 | | 12.7 | mV | 90 samples | extracted |
 | Power, clocks running | | 1.89 | | mW | tt, 1.8 V | extracted |
-| Output common mode after power-up and after enable, error against vcmo | 2.7 | 4.4 | 4.9 | mV | tt, ss, ff | extracted |
+| Output common mode after power-up and after enable, error against vcmo | 4.2 | 4.3 | 5.0 | mV | tt, ss, ff | extracted |
 | Bias branch error after a slow supply ramp and after enable | 2.4 | 2.4 | 6.0 | % | tt, ss, ff | extracted |
-| Model against transistors, output 90 ns after clk2 rises, ±1.0 V steps | 0.0010 | 0.0028 | 0.0046 | %FS | tt, ss, ff | model |
+| Model against transistors, output 90 ns after clk2 rises, ±1.0 V steps | 0.0008 | 0.0022 | 0.0059 | %FS | tt, ss, ff | model |
 | SNDR of the model, −1 dBFS sine, 4096 samples | 59.0 | 60.4 | 61.5 | dB | tt, ss, ff | model |
 
 The DC gain at ±1.0 V comes from the gain testbench run inside the model testbench at the three corners (tt 111.1 dB, ss 90.5 dB, ff 105.8 dB).
@@ -87,23 +88,23 @@ The noise figure is an estimate. ngspice has no periodic noise analysis and its 
 
 ## Timing and start-up
 
-The clock generator makes p1, p1e and p2 from clk1 and clk2 with transistor-level gates. The figures below are read at vdd/2 in the fourth period of the clocks testbench (`make characterize` on commit 6227e61).
+The clock generator makes p1, p1e and p2 from clk1 and clk2 with transistor-level gates. The figures below are read at vdd/2 in the fourth period of the clocks testbench (`make characterize` on commit d3ad241).
 
 | Characteristic | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| p1e falls before p1 | 1.10 | 1.44 | 0.90 | ns |
-| p1 falling to p2 rising | 3.78 | 3.38 | 4.04 | ns |
-| p2 falling to p1 rising | 6.07 | 6.41 | 5.87 | ns |
-| p1 high | 95.06 | 95.10 | 95.02 | ns |
+| p1e falls before p1 | 1.10 | 1.44 | 0.89 | ns |
+| p1 falling to p2 rising | 3.79 | 3.43 | 4.03 | ns |
+| p2 falling to p1 rising | 5.98 | 6.32 | 5.80 | ns |
+| p1 high | 95.13 | 95.15 | 95.09 | ns |
 | p2 high | 95.10 | 95.12 | 95.07 | ns |
 | Start-up after power-up | 0.90 | 1.50 | 0.90 | us |
-| Start-up after en rises | 1.59 | 0.99 | 1.99 | us |
+| Start-up after en rises | 1.99 | 2.19 | 1.99 | us |
 
-Start-up is counted from the supply's 90 % point, or from en's rising edge, to the first end of p2 from which the output common mode stays within 5 mV of vcmo and the differential output within 1 mV of its settled value at the end of every p2 to the end of the run, at least ten p2 ends in all. The supply ramps over 5 us with the clocks running, and the reference current is a source that falls to zero over the last 0.2 V below the supply. Start-up times are whole periods of 200 ns.
+Start-up is counted from the supply's 90 % point, or from en's rising edge, to the first end of p2 from which the output common mode stays within 5 mV of vcmo and the differential output within 1 mV of its settled value at the end of every p2 to the end of the run, at least ten p2 ends in all. The supply ramps over 5 us with the clocks running, and the reference current is a source that falls to zero over the last 0.2 V below the supply. Start-up times are whole periods of 200 ns. Since the bias generator holds cmc and the cascode gates at the rails while en is low (see standby), start-up after en rises takes 1.99 to 2.19 us, where it took 0.99 to 1.99 us with those nodes left floating (`make characterize` on commits d3ad241 and 6227e61); start-up after power-up is unchanged.
 
 ## Standby
 
-With en low every bias current is off and p1, p1e and p2 are low, so the sampling switches are open and the inputs see only the switches' junctions. The bias generator holds cmc, bnp and bnn at ground and bpp and bpn at vdd, which turns the amplifier's steering devices and cascodes off, and it holds vcmo at vdd. The figures below are read with the clocks running and a 0.2 V differential sine at 1.25 MHz on the inputs, after 1.55 us with en high (standby testbench, `signoff sim signoff/kirb.toml standby` at tt, ss and ff on the working tree over commit 4ee3f4a).
+With en low every bias current is off and p1, p1e and p2 are low, so the sampling switches are open and the inputs see only the switches' junctions. The bias generator holds cmc, bnp and bnn at ground and bpp and bpn at vdd, which turns the amplifier's steering devices and cascodes off, and it holds vcmo at vdd. The figures below are read with the clocks running and a 0.2 V differential sine at 1.25 MHz on the inputs, after 1.55 us with en high (standby testbench in the CI run of commit d3ad241, rows standby_current, standby_phases and standby_input).
 
 | Characteristic | tt | ss | ff | Unit |
 |---|---|---|---|---|
@@ -111,11 +112,11 @@ With en low every bias current is off and p1, p1e and p2 are low, so the samplin
 | Highest level of p1, p1e and p2 with en low | 0.0003 | 0.0003 | 0.059 | mV |
 | Largest input current with en low | 0.028 | 0.030 | 0.026 | uA |
 
-The supply current excludes iref and is the mean over the last three periods of 8.45 us with en low. At ff it is then 0.3 % below the three periods before, and at tt and ss about 8 % below, because nodes inside the amplifier that no device drives with en low discharge by leakage alone. A DC operating point with en low gives 0.005 uA at tt and 1.26 uA at ff, where the clock generator's off drivers leak most of it.
+The supply current excludes iref and is the mean over the last three periods of 8.45 us with en low. At ff it is then 0.3 % below the three periods before, and at tt and ss about 8 % below, so at tt and ss it is still falling slowly. A stage that starts with en low, from a DC operating point, draws 0.0056 uA at tt, 0.0002 uA at ss and 1.26 uA at ff (enable testbench, `make characterize` on commit d3ad241).
 
 ## Offset trim
 
-The trim DAC steers binary-weighted currents of 1, 2, 4 and 8 units into foldp or foldn, by the sign bit, and shifts the input-referred offset by about 0.8 mV a code. The DAC's transfer at tt with the input shorted is plotted below: 0.793 to 0.797 mV a code, from −11.92 mV at code −15 to +11.92 mV at code +15 (`make characterize` on commit 6227e61, nominal devices).
+The trim DAC steers binary-weighted currents of 1, 2, 4 and 8 units into foldp or foldn, by the sign bit, and shifts the input-referred offset by about 0.8 mV a code. The DAC's transfer at tt with the input shorted is plotted below: 0.793 to 0.798 mV a code, from −11.92 mV at code −15 to +11.92 mV at code +15 (`make characterize` on commit d3ad241, nominal devices).
 
 Production test trims once at 27 C and 1.8 V with kirb/trim.py:
 
@@ -128,15 +129,15 @@ The routine refuses a reading that is not an ASCII decimal number in volts witho
 
 `make trim-yield` runs the same routine on 10 000 model instances for each corner. Each instance's offset and DAC step are drawn from the spread of the 90 mismatch samples of a sign-off run, the tester's reading is the mean of 64 conversions with the model's noise, and the drift of the offset from 27 C and 1.8 V to the corner's supply and temperature is a least-squares fit over that corner's samples. A refused instance counts against the yield, and the refusals are printed by reason.
 
-On the CI run of commit 2111edd:
+On the CI run of commit d3ad241 (`make trim-yield` with that run's folder):
 
 | Corner | Trimmed at 27 C ≤ 0.6 mV | Same code at the corner ≤ 2.5 mV | Refused | Worst trimmed | Worst at the corner |
 |---|---|---|---|---|---|
-| tt | 100 % | 100 % | 0 | 0.449 mV | 0.449 mV |
-| ss | 100 % | 100 % | 0 | 0.455 mV | 1.406 mV |
-| ff | 100 % | 100 % | 0 | 0.472 mV | 1.620 mV |
+| tt | 100 % | 100 % | 0 | 0.432 mV | 0.432 mV |
+| ss | 100 % | 100 % | 0 | 0.438 mV | 1.427 mV |
+| ff | 100 % | 100 % | 0 | 0.457 mV | 1.409 mV |
 
-The trimmed offset is at most half a step plus the reading's noise, so its worst case follows the largest step drawn. The samples' own DAC steps depart from a straight line by up to 0.044 mV, which the model's linear DAC does not carry.
+The trimmed offset is at most half a step plus the reading's noise, so its worst case follows the largest step drawn. The samples' own DAC steps depart from a straight line by up to 0.030 mV, which the model's linear DAC does not carry.
 
 ## Model
 
@@ -146,7 +147,7 @@ The model testbench (benches/model.py) makes its own block runs at each corner: 
 
 | Parameter | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| cs, cf, rest of the top plate | 2.000, 0.500, 0.581 | 2.257, 0.564, 0.956 | 1.758, 0.440, 0.485 | pF |
+| cs, cf, rest of the top plate | 2.000, 0.500, 0.581 | 2.257, 0.564, 0.957 | 1.758, 0.440, 0.485 | pF |
 | Feedback factor | 0.162 | 0.149 | 0.164 | |
 | Lowest DC gain over ±1.0 V | 111.1 | 90.5 | 105.8 | dB |
 | Main time constant | 7.85 | 7.94 | 8.10 | ns |
@@ -154,7 +155,7 @@ The model testbench (benches/model.py) makes its own block runs at each corner: 
 | Slew rate | 73.1 | 73.1 | 69.9 | V/us |
 | Delay from clk2 rising | 0.96 | 1.16 | 0.95 | ns |
 | kT/C and amplifier noise at the input | 79.9, 67.7 | 72.0, 58.3 | 92.6, 82.0 | uV rms |
-| Output 90 ns after clk2 rises, +1.0 V step: transistors, model | 0.999947, 0.999986 | 0.999992, 0.999933 | 0.999955, 0.999969 | V |
+| Output 90 ns after clk2 rises, +1.0 V step: transistors, model | 0.999956, 0.999986 | 1.000015, 0.999933 | 0.999959, 0.999969 | V |
 
 The nominal corners carry no mismatch, so offset and pedestal read below 0.1 uV. The model holds the gain between its five points by interpolating 1/A, which overstates the gain error at ss, where the gain falls to 90.5 dB at ±1.0 V. The doublet's share comes from a small step, so a slow doublet that a large step excites harder is not carried in full.
 
@@ -188,7 +189,7 @@ Layout of kirb_ota, 90 um by 317 um (`make layout-png`):
 
 ![layout](kirb_ota_layout.png)
 
-doc/plots.py draws every plot above except the layout from a sign-off run's folder and the characterisation folder (`make plots`). The plots in this document come from the CI run of commit 2111edd and `make characterize` on commit 6227e61.
+doc/plots.py draws every plot above except the layout from a sign-off run's folder and the characterisation folder (`make plots`). The plots in this document come from the CI run of commit d3ad241 and `make characterize` on commit d3ad241.
 
 ## Open items
 
@@ -197,6 +198,5 @@ These items stay open in signoff/pending:
 | Item | Status |
 |---|---|
 | Settling in 70 ns (stretch) | 0.163 % at ss and 85 C against 0.05 %. The 2 pF load on each output that holds the noise row at ff sets the main time constant there. Three loads were tried, and 1.5 pF gave 0.074 %, but the row needs about 1.28 pF, where the noise row fails at ff, 1.7 V, 85 C with low R and C. |
-| 5 % noise margin (own aim) | 123.7 uV at ff and 85 C and 125.1 uV at ff, 1.7 V, 85 C with low R and C, against 123.5 uV. A larger load meets it but fails the 90 ns settling row at ss and 85 C. |
-| Start-up testbench tolerance | The startup testbench runs at ngspice's default tolerance. The power-up testbench above, at a tenfold tighter reltol, reads the output common mode 4.2 mV from vcmo at ff against 2.7 mV in the startup row, so that row is uncertain by 1 to 2 mV against its 25 mV limit. |
-| Crossing samples | Two of the ten mismatch samples of `make crossings` give no figure for one testbench: a held operating point 130 mV above vcmo in the loops testbench, and a sample whose output shows no doublet above the fit floor. |
+| 5 % noise margin (own aim) | 123.7 uV at ff and 85 C and 125.2 uV at ff, 1.7 V, 85 C with low R and C (`make crossings` on commit d3ad241), against 123.5 uV. A larger load meets it but fails the 90 ns settling row at ss and 85 C. |
+| Doublet ratio on mismatch samples at the crossings | Every mismatch sample of `make crossings` gives a figure, but two of the ten read a doublet ratio above 1.0 from the output's two-exponential fit, with terms of 7.9 and 18.2 ns that neither boost loop shows on its own nets. The doublet row is judged without mismatch. |
