@@ -136,7 +136,7 @@ Production test trims the offset once at 27 C and 1.8 V from two readings of the
 | ff, 1.7 V, 85 C, high R and C | 0.0053 | 0.0342 | 0.180 | 0.188 (0.187, 0.202) | 113.5 (96.2, 99.2) | 89.1 | 65.2 | 79.3 | 108.2 | 2.2 | 0.13 to 0.29 | 0.08 to 0.24 | 0.74 to 0.80 | 11.1 to 12.0 |
 | ss, 1.7 V, −20 C, low R and C | 0.0022 | 0.0003 | 0.005 | 0.220 (0.207, 0.442) | 107.4 (95.6, 97.1) | 90.2 | 55.2 | 81.6 | 106.7 | 5.0 | 0.12 to 0.25 | 0.15 to 0.34 | 0.76 to 0.81 | 11.3 to 12.2 |
 
-Every row that the sign-off corners hold is met at the crossings, and every mismatch sample gives every testbench's figures. The 70 ns stretch row is missed at both crossings with high R and C, as at ss and 85 C, and the noise row keeps 3.7 % margin at ff, 1.7 V, 85 C with low R and C. Two samples read a doublet ratio above 1.0, which the doublet row would fail: at ff, 1.9 V, −20 C sample 2 the output's second term is 7.92 ns and 2.9 % of the small step against a main loop of 6.37 ns, and at ff, 1.7 V, 85 C with low R and C sample 2 it is 18.2 ns and 0.07 %. Neither boost loop shows a doublet that slow on its own nets in the same runs (1.78 and 2.88 ns, 2.20 and 3.61 ns), and the other sample at each crossing reads 0.18 and 0.24. The fit cannot tell such a term from the boosting doublet. The doublet row is judged without mismatch, and these two samples stand in `signoff/pending` as crossing_doublet. The gain testbench cancels each sample's own offset at the amplifier's inputs; with mismatch the gain over ±0.7 V falls 12 to 17 dB below the nominal run's, to 89.2 dB at worst, 4.2 dB above the row's limit, which is judged without mismatch. The stage testbench with mismatch reads 0.014 to 0.024 %FS, against 0.001 to 0.006 %FS nominal; how much of that is the samples' capacitor mismatch and how much their lower amplifier gain was not separated.
+Every row that the sign-off corners hold is met at the crossings, and every mismatch sample gives a figure for every row. The only figure refused is tau_fs_ns, the full-scale step's time constant, which no row reads: at ff, 1.7 V, 85 C with low R and C sample 2 and at ss, 1.7 V, −20 C with low R and C sample 2 its tail leaves a single exponential by 10.6 % and 9.1 %. The 70 ns stretch row is missed at both crossings with high R and C, as at ss and 85 C, and the noise row keeps 3.7 % margin at ff, 1.7 V, 85 C with low R and C. Two samples read a doublet ratio above 1.0, which the doublet row would fail: at ff, 1.9 V, −20 C sample 2 the output's second term is 7.92 ns and 2.9 % of the small step against a main loop of 6.37 ns, and at ff, 1.7 V, 85 C with low R and C sample 2 it is 18.2 ns and 0.07 %. Neither boost loop shows a doublet that slow on its own nets in the same runs (1.78 and 2.88 ns, 2.20 and 3.61 ns), and the other sample at each crossing reads 0.18 and 0.24. The fit cannot tell such a term from the boosting doublet. The doublet row is judged without mismatch, and these two samples stand in `signoff/pending` as crossing_doublet. The gain testbench cancels each sample's own offset at the amplifier's inputs; with mismatch the gain over ±0.7 V falls 12 to 17 dB below the nominal run's, to 89.2 dB at worst, 4.2 dB above the row's limit, which is judged without mismatch. The stage testbench with mismatch reads 0.014 to 0.024 %FS, against 0.001 to 0.006 %FS nominal; how much of that is the samples' capacitor mismatch and how much their lower amplifier gain was not separated.
 
 `signoff/pending` lists every open item with its reason.
 
