@@ -197,6 +197,6 @@ These items stay open in signoff/pending:
 
 | Item | Status |
 |---|---|
-| Settling in 70 ns (stretch) | 0.163 % at ss and 85 C against 0.05 %. The 2 pF load on each output that holds the noise row at ff sets the main time constant there. Three loads were tried, and 1.5 pF gave 0.074 %, but the row needs about 1.28 pF, where the noise row fails at ff, 1.7 V, 85 C with low R and C. |
+| Settling in 70 ns (stretch) | 0.164 % at ss and 85 C against 0.05 %. The 2 pF load on each output that holds the noise row at ff sets the main time constant there. Three loads were tried, and 1.5 pF gave 0.074 %, but the row needs about 1.28 pF, where the noise row fails at ff, 1.7 V, 85 C with low R and C. |
 | 5 % noise margin (own aim) | 123.7 uV at ff and 85 C and 125.2 uV at ff, 1.7 V, 85 C with low R and C (`make crossings` on commit d3ad241), against 123.5 uV. A larger load meets it but fails the 90 ns settling row at ss and 85 C. |
 | Doublet ratio on mismatch samples at the crossings | Every mismatch sample of `make crossings` gives a figure, but two of the ten read a doublet ratio above 1.0 from the output's two-exponential fit, with terms of 7.9 and 18.2 ns that neither boost loop shows on its own nets. The doublet row is judged without mismatch. |
