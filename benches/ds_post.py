@@ -125,8 +125,7 @@ def enable():
     first, last = (k * PERIOD for k in DISABLED_PERIODS)
     if last > origin[0]:
         raise measure.MeasureError(f"en rises at {1e6 * origin[0]:.3f} us, before the disabled window ends")
-    window = (t >= first) & (t <= last)
-    current = -np.trapezoid(supply[window], t[window]) / (t[window][-1] - t[window][0])
+    current = measure.mean_current(t, supply, first, last)
 
     delay, common, settled = startup_time(t, outp, outn, vcmo, origin[0])
     print(f"disabled_ua = {1e6 * current:.6g}")

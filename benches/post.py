@@ -31,8 +31,7 @@ def stage():
     sampled_out = [measure.value_at(t, vout, k * PERIOD + P2_END) for k in periods]
     error_pct, offset = measure.transfer_error(np.array(sampled_in), np.array(sampled_out))
 
-    window = (t >= 8 * PERIOD) & (t <= 17 * PERIOD)
-    current = -np.trapezoid(supply[window], t[window]) / (t[window][-1] - t[window][0])
+    current = measure.mean_current(t, supply, 8 * PERIOD, 17 * PERIOD)
     print(f"error_pct = {error_pct:.6g}")
     print(f"offset_mv = {1e3 * offset:.6g}")
     print(f"power_mw = {1e3 * current * vdd():.6g}")
@@ -346,13 +345,6 @@ STANDBY_GRACE = 100e-9
 STANDBY_WINDOW = 3 * PERIOD
 
 
-def mean_current(t, current, start, stop):
-    window = (t >= start) & (t <= stop)
-    if np.count_nonzero(window) < 2:
-        raise measure.MeasureError(f"no samples between {1e6 * start:.3f} and {1e6 * stop:.3f} us")
-    return -np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
-
-
 def standby():
     data = measure.read_wrdata(run_file("standby.txt"))
     t, enable_level, p1, p1e, p2, supply, inp, inn = measure.require(
@@ -367,8 +359,8 @@ def standby():
     if t[-1] - start < 2 * STANDBY_WINDOW:
         raise measure.MeasureError(f"en is low for {1e6 * (t[-1] - fall):.3f} us, too short for two windows")
 
-    last = mean_current(t, supply, t[-1] - STANDBY_WINDOW, t[-1])
-    before = mean_current(t, supply, t[-1] - 2 * STANDBY_WINDOW, t[-1] - STANDBY_WINDOW)
+    last = measure.mean_current(t, supply, t[-1] - STANDBY_WINDOW, t[-1])
+    before = measure.mean_current(t, supply, t[-1] - 2 * STANDBY_WINDOW, t[-1] - STANDBY_WINDOW)
     low = t >= start
     print(f"standby_ua = {1e6 * last:.6g}")
     print(f"standby_drift_ua = {1e6 * (before - last):.6g}")

@@ -566,6 +566,23 @@ def phase_margin(f, T):
     return float(pm_deg), float(ugf_hz)
 
 
+# supply current
+
+def mean_current(t, current, start, stop):
+    """Mean of a source's current between start and stop, with the sign of a current that it delivers.
+
+    ngspice gives a voltage source's current flowing into its positive node, so a supply that delivers
+    current reads negative; the mean is returned positive for it.
+    """
+    t = _finite_array(t, "t")
+    current = _finite_array(current, "current")
+    _same_length(t=t, current=current)
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"no samples between {1e6 * start:.3f} and {1e6 * stop:.3f} us")
+    return -trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
+
+
 # noise
 
 NOISE_SPAN = (1e3, 1e9)

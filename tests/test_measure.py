@@ -16,6 +16,7 @@ from kirb.measure import (
     fit_two_exponentials,
     input_noise_uv,
     input_offset_mv,
+    mean_current,
     phase_margin,
     read_values,
     read_wrdata,
@@ -733,3 +734,18 @@ def test_check_p2_input_fails_at_output_level_or_garbled(vip, vin):
     # 0.9 V is where a path across cf alone would pull the inputs
     with pytest.raises(MeasureError):
         check_p2_input(vip, vin, 0.245)
+
+
+# mean supply current
+
+def test_mean_current_of_a_delivering_supply_is_positive():
+    t = np.linspace(0, 1e-6, 101)
+    current = np.where(t < 0.5e-6, -2e-6, -4e-6)
+    assert mean_current(t, current, 0, 0.4e-6) == pytest.approx(2e-6)
+    assert mean_current(t, current, 0.6e-6, 1e-6) == pytest.approx(4e-6)
+
+
+def test_mean_current_refuses_an_empty_window():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError, match="no samples"):
+        mean_current(t, -np.ones_like(t), 2e-6, 3e-6)
