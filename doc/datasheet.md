@@ -1,6 +1,6 @@
 # KIRB datasheet
 
-KIRB is a fully differential switched-capacitor gain stage for the readout chain of a CMOS image sensor, built as a hard macro on SKY130 (sky130_fd_pr, 1.8 V devices). It samples a differential input on 2 pF per side, transfers the charge onto 0.5 pF, and drives the ADC's 1 pF sampling load with a gain of +4 at 5 MS/s. The main amplifier is a folded cascode with a PMOS input pair whose NMOS and PMOS cascodes are each held by a gain-boost amplifier. The input-referred offset is trimmed once in production test through a 5-bit current DAC on the folding nodes.
+KIRB is a fully differential switched-capacitor gain stage for the readout chain of a CMOS image sensor, to be delivered as a hard macro on SKY130 (sky130_fd_pr, 1.8 V devices); so far only its amplifier core is drawn (see open items). It samples a differential input on 2 pF per side, transfers the charge onto 0.5 pF, and drives the ADC's 1 pF sampling load with a gain of +4 at 5 MS/s. The main amplifier is a folded cascode with a PMOS input pair whose NMOS and PMOS cascodes are each held by a gain-boost amplifier. The input-referred offset is trimmed once in production test through a 5-bit current DAC on the folding nodes.
 
 Every figure below names its source: the extracted core (kirb_ota with both boost amplifiers from its layout, the other blocks from their schematics, which have no layout), the schematic alone, or the Python model. Unless a row says otherwise, figures come from `signoff run signoff/kirb.toml` in the CI run of commit d3ad241. The corners are tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks.
 
@@ -200,3 +200,5 @@ These items stay open in signoff/pending:
 | Settling in 70 ns (stretch) | 0.164 % at ss and 85 C against 0.05 %. The 2 pF load on each output that holds the noise row at ff sets the main time constant there. Three loads were tried, and 1.5 pF gave 0.074 %, but the row needs about 1.28 pF, where the noise row fails at ff, 1.7 V, 85 C with low R and C. |
 | 5 % noise margin (own aim) | 123.7 uV at ff and 85 C and 125.2 uV at ff, 1.7 V, 85 C with low R and C (`make crossings` on commit d3ad241), against 123.5 uV. A larger load meets it but fails the 90 ns settling row at ss and 85 C. |
 | Doublet ratio on mismatch samples at the crossings | Every mismatch sample of `make crossings` gives a figure, but two of the ten read a doublet ratio above 1.0 from the output's two-exponential fit, with terms of 7.9 and 18.2 ns that neither boost loop shows on its own nets. The doublet row is judged without mismatch. |
+| Hard macro | Only the amplifier core with its boost amplifiers is drawn. The sampling network, common-mode feedback, bias generator, trim DAC and clock generator are schematics with estimated wire loads, and the stage has no assembled layout or LEF yet. |
+| Gain 8 and correlated double sampling | Not built yet. |

@@ -149,3 +149,7 @@ In the CI run of commit 61c5c52 the offset testbench refused ff mismatch sample 
 ## Gain testbench refusing mismatch samples
 
 In `make crossings` on commit 68043aa the gain testbench gave no figure for sample 1 at three of the five crossings: its output servo missed the differential target by 0.85 to 1.25 mV and the testbench refused the point. The amplifier's inputs were held at vcmi exactly, so a sample's own offset of 1 to 2 mV was held by the servo's 5 mS instead of being cancelled at the inputs, as the stage's feedback cancels it. The testbench now steps vac's DC value, as it steps cmc, until the servo carries no differential current, and prints that input correction with each point. Every point then lands on its target, the nominal runs move by less than 1 uV of input and keep their gain to the printed digit, and ff, 1.9 V, −20 C sample 1 reads 105.2 dB at −0.7 V against 105.3 dB before (gain testbench at that crossing with two samples). The samples' gain at ±0.7 V stays well under the nominal run's, 105 to 106 dB against 121 dB there, with the servo carrying no differential current, so the drop belongs to the mismatched amplifier and not to the testbench; which devices cause it was not traced. The gain row is judged without mismatch.
+
+## Doublet ratio above 1.0 on two mismatch samples
+
+In `make crossings` on commit d3ad241 the output's two-exponential fit read a doublet ratio of 1.24 at ff, 1.9 V, −20 C sample 2 (a term of 7.92 ns carrying 2.9 % of the small step, against a main loop of 6.37 ns) and 2.20 at ff, 1.7 V, 85 C with low R and C sample 2 (18.2 ns, 0.07 %). In the same runs neither boost loop shows a doublet slower than 3.61 ns on the nets it holds, and the other sample at each crossing reads 0.18 and 0.24. The cause is not established: the 7.92 ns term lies near the common-mode loop's 8.6 ns (1/(2π f) of its 18.5 MHz unity-gain frequency in the loops testbench of the same sample), and the fit cannot tell such a term from the boosting doublet. No fix has been made; the doublet row is judged without mismatch, and both samples stand in signoff/pending as crossing_doublet.
