@@ -55,17 +55,24 @@ startup-tolerance: all
 		grep -h "^startup" build/tolerance/$$corner.log; \
 	done
 
-layout:
-	rm -rf build/magic build/gds/kirb_ota.gds
-	mkdir -p build/magic build/gds
-	cd build/magic && KIRB_GDS=$(CURDIR)/build/gds/kirb_ota.gds magic -dnull -noconsole \
-		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/kirb_ota.tcl < /dev/null > magic.log 2>&1
-	test -s build/gds/kirb_ota.gds || { tail -20 build/magic/magic.log; exit 1; }
+# blocks drawn by their own scripts under layout/, each with its configuration signoff/BLOCK.toml
+DRAWN := kirb_ota
 
-# Magic's netlist with the fingers of each transistor joined, which the stage testbench runs in about
-# half the CPU time of the per-finger one (make joined)
-extract: layout
-	signoff extract signoff/kirb_ota.toml kirb_ota
+layout: $(addprefix layout-,$(DRAWN))
+
+layout-%:
+	rm -rf build/magic/$* build/gds/$*.gds
+	mkdir -p build/magic/$* build/gds
+	cd build/magic/$* && KIRB_GDS=$(CURDIR)/build/gds/$*.gds magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1
+	test -s build/gds/$*.gds || { tail -20 build/magic/$*/magic.log; exit 1; }
+
+extract-%: layout-%
+	signoff extract signoff/$*.toml $*
+
+# Magic's netlist of the core with the fingers of each transistor joined, which the stage testbench runs in
+# about half the CPU time of the per-finger one (make joined)
+extract: $(addprefix extract-,$(DRAWN))
 	mkdir -p build/pex
 	python3 -m kirb.netlist build/extracted/kirb_ota.spice build/pex/kirb_ota.spice
 
