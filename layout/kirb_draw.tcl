@@ -18,6 +18,17 @@ proc via {n x y} {
     sky130::via${n}_draw
 }
 
+# via1 with its wider enclosure along the stripe it lands on, for the
+# 0.44 um stripe pitch of l = 0.15 devices, where the kit's procedure's
+# 0.36 um met1 pads leave 0.08 um between neighbours
+proc via1_along {x y} {
+    box values [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    paint via1
+    box values [expr {$x - 26}] [expr {$y - 36}] [expr {$x + 26}] [expr {$y + 36}]
+    paint metal1
+    paint metal2
+}
+
 proc uniq {list} {
     set out {}
     foreach item $list {
@@ -107,7 +118,11 @@ proc row {entries} {
             set net [lindex $stripes $i]
             set sx [expr {$xc + ($i * 2 - $nf) * $pitch / 2}]
             set vy [expr {$yc - $half + 31}]
-            via 1 $sx $vy
+            if {$pitch < 100} {
+                via1_along $sx [expr {$vy + 5}]
+            } else {
+                via 1 $sx $vy
+            }
             stub $net $sx $vy [dict get $down $net]
         }
 
@@ -122,8 +137,10 @@ proc row {entries} {
             while {$k + 1 < $nf && [lindex $gates [expr {$k + 1}]] eq $net} {incr k}
             set x1 [expr {$xc + ($j * 2 - $nf + 1) * $pitch / 2}]
             set x2 [expr {$xc + ($k * 2 - $nf + 1) * $pitch / 2}]
-            rect metal1 [expr {$x1 - $pad}] [expr {$yc + $half + 32}] [expr {$x2 + $pad}] [expr {$yc + $half + 87}]
-            rect metal1 [expr {$x1 - $pad}] [expr {$yc - $half - 32}] [expr {$x2 + $pad}] [expr {$yc - $half - 87}]
+            # a lone strap at l = 0.15 is 0.29 um wide and grows outwards to the met1 area rule
+            set reachout [expr {max(87, 32 + (3320 + 2 * $pad + $x2 - $x1 - 1) / (2 * $pad + $x2 - $x1))}]
+            rect metal1 [expr {$x1 - $pad}] [expr {$yc + $half + 32}] [expr {$x2 + $pad}] [expr {$yc + $half + $reachout}]
+            rect metal1 [expr {$x1 - $pad}] [expr {$yc - $half - 32}] [expr {$x2 + $pad}] [expr {$yc - $half - $reachout}]
             set gx [expr {($x1 + $x2) / 2}]
             via 1 $gx [expr {$yc + $half + 60}]
             stub $net $gx [expr {$yc + $half + 60}] [dict get $up $net]

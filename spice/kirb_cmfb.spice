@@ -30,10 +30,4 @@ xr2onp crn_out p2b voutn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0
 xr2cnn crn_cmc p2 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as p side
 xr2cnp crn_cmc p2b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as p side
 
-* wiring
-cw_crp_out crp_out vss 3f
-cw_crp_cmc crp_cmc vss 3f
-cw_crn_out crn_out vss 3f
-cw_crn_cmc crn_cmc vss 3f
-
 .ends kirb_cmfb
