@@ -41,7 +41,7 @@ proc uniq {list} {
 # type nfet or pfet is the kit's 1.8 V device, nfet_01v8_lvt and the like name it whole
 proc device {type w l nf} {
     if {$type in {nfet pfet}} {set type ${type}_01v8}
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf guard 1 viagl 100]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf guard 1 viagl 100 viagr 100]
     getcell $cell child 0 0 parent 0 0
     lassign [box values] x1 y1 x2 y2
     delete
@@ -56,8 +56,30 @@ proc stub {net x y ty} {
     lappend trackx($net,$ty) $x
 }
 
-# tracks stacked from top down; returns the new top and each track's centre line
-proc stack {nets top} {
+# the other half's net of a mirrored pair (outp and outn, crp_out and crn_out, p_cm1 and p_cm2), or
+# none for a bias line that both halves share
+proc partner {net} {
+    if {$net in {vbp vbn vcp vcn}} {return ""}
+    foreach {pattern swap} {{^(.*)p$} n {^(.*)n$} p} {
+        if {[regexp $pattern $net -> stem]} {return $stem$swap}
+    }
+    foreach {from to} {crp crn crn crp cm1 cm2 cm2 cm1} {
+        if {[string first $from $net] >= 0} {return [string map [list $from $to] $net]}
+    }
+    return ""
+}
+
+# Tracks stacked from top down; returns the new top and each track's centre line.
+# The nets of a mirrored pair come first and side by side, and nets that cross
+# both halves below them, so that the stubs of one half cross no more tracks
+# than those of the other. A caller that orders its own tracks passes as_given.
+proc stack {nets top {order paired}} {
+    set pairs {}
+    foreach net $nets {
+        set other [partner $net]
+        if {$order eq "paired" && $other in $nets && $net ni $pairs} {lappend pairs $net $other}
+    }
+    set nets [concat $pairs [lmap net $nets {expr {$net in $pairs ? [continue] : $net}}]]
     set ys {}
     foreach net $nets {
         set w [wide $net]
@@ -147,10 +169,13 @@ proc row {entries} {
             set j [expr {$k + 1}]
         }
 
-        # guard ring, its left side's met1 0.265 um inside the well edge
-        set rx [expr {$xc - $hw + 53}]
-        via 1 $rx [expr {$yc - $h + 89}]
-        stub $bulk $rx [expr {$yc - $h + 89}] [dict get $down $bulk]
+        # guard ring, tapped on the side away from the axis (both sides on it), its met1 0.265 um inside the well edge
+        set sides [expr {$xc < 0 ? {-1} : ($xc > 0 ? {1} : {-1 1})}]
+        foreach side $sides {
+            set rx [expr {$xc + $side * ($hw - 53)}]
+            via 1 $rx [expr {$yc - $h + 89}]
+            stub $bulk $rx [expr {$yc - $h + 89}] [dict get $down $bulk]
+        }
     }
     set reach [expr {max($reach, $total / 2)}]
 }
@@ -201,10 +226,16 @@ proc cap_row {entries} {
         set xc [expr {$x + $hw}]
         set yc [expr {$ytop - $hh}]
         incr x [expr {2 * $hw}]
-        getcell $cell child 0 0 parent $xc $yc
+        # units right of the axis are placed flipped, so both halves' plates leave alike
+        set side [expr {$xc > 0 ? -1 : 1}]
+        if {$side < 0} {
+            getcell $cell h child 0 0 parent $xc $yc
+        } else {
+            getcell $cell child 0 0 parent $xc $yc
+        }
 
-        # top plate's contact 0.73 um left of centre, bottom plate's met4 strip on the right edge
-        foreach plate [list $net $lower] tx [list [expr {$xc - 146}] [expr {$xc + $hw - 52}]] y1 [list [expr {$yc + $hh - 120}] [expr {$yc - $hh + 20}]] {
+        # top plate's contact 0.73 um from the centre, bottom plate's met4 strip on the edge, away from the axis when flipped
+        foreach plate [list $net $lower] tx [list [expr {$xc - $side * 146}] [expr {$xc + $side * ($hw - 52)}]] y1 [list [expr {$yc + $hh - 120}] [expr {$yc - $hh + 20}]] {
             set ty [dict get $level $plate]
             rect metal4 [expr {$tx - 48}] $y1 [expr {$tx + 48}] [expr {$ty + 40}]
             via 3 $tx $ty

@@ -33,10 +33,12 @@ set bn_comp_w 6.92
 set ports {inp inn outp outn foldp foldn cmc bnp bnn gnp gnn bpp bpn gpp gpn vbn vbp vcn vcp vdd vss}
 
 # vertical wires, from the axis outwards
+# Every net that is not one of a p and n pair has a column on both sides, so that
+# its tracks cross both halves alike.
 # The tail column runs between each input column and its folding and output
 # columns, because coupling from inp to outp (inn to outn) subtracts from Cf.
-set columns(left) {vss vdd vbp vbn vcp vcn cmc inp tail foldp outp gpp gnp bpp bnp upp p_upp n_foldp p_cmx n_cmx}
-set columns(right) {vss vdd vbp vbn vcp vcn cmc inn tail foldn outn gpn gnn bpn bnn upn p_upn n_foldn p_cmy n_cmy}
+set columns(left) {vss vdd vbp vbn vcp vcn cmc inp tail foldp outp gpp gnp bpp bnp upp p_upp n_foldp p_cmx n_cmx p_cmy n_cmy p_tail n_tail}
+set columns(right) {vss vdd vbp vbn vcp vcn cmc inn tail foldn outn gpn gnn bpn bnn upn p_upn n_foldn p_cmx n_cmx p_cmy n_cmy p_tail n_tail}
 
 source [file join [file dirname [info script]] kirb_draw.tcl]
 
@@ -51,9 +53,9 @@ proc pair_row {units} {
     global cursor pair_w pair_l pair_unit trackx reach
     set nf [expr {[llength $units] * $pair_unit + 2}]
     lassign [device pfet $pair_w $pair_l $nf] cell hw hh
-    lassign [stack {tail inp inn} $cursor] top up
+    lassign [stack {tail inp inn} $cursor as_given] top up
     set yc [expr {$top - 120 - $hh}]
-    lassign [stack {inp inn tail} [expr {$yc - $hh - 120}]] bottom down
+    lassign [stack {inp inn tail} [expr {$yc - $hh - 120}] as_given] bottom down
     set cursor [expr {$bottom - 100}]
     getcell $cell child 0 0 parent 0 $yc
     set pitch [expr {[u $pair_l] + 58}]
@@ -131,7 +133,9 @@ foreach pattern {{t p t n t p t n t p n t p t n t p t n t} {t n t p t n t p t n 
     row [list [list pfet $src_w $src_l $src_nf vdd [lappend stripes vdd] vbp]]
 }
 
-# main pmos cascodes, p n n p
+# main pmos cascodes, p p n n
+# Each row is drawn as the mirror image of itself with p and n exchanged, so both halves
+# load their nets alike and a common-mode move leaves no difference signal.
 set pside {}
 set nside {}
 for {set i 0} {$i <= $casp_nf} {incr i} {
@@ -140,50 +144,57 @@ for {set i 0} {$i <= $casp_nf} {incr i} {
 }
 set p [list pfet $casp_w $casp_l $casp_nf vdd $pside gpp]
 set n [list pfet $casp_w $casp_l $casp_nf vdd $nside gpn]
-row [list $p $n $n $p]
+row [list $p $p $n $n]
 
 # boostp, pmos
 row [list \
     [list pfet $bp_cm_w $bp_cm_l 2 p_cm1 {p_cmx p_cm1 p_cmy} {bpp vcp}] {gap 1.4} \
     [list pfet $bp_casp_w $bp_casp_l 2 vdd {p_upp bpp p_upp} vcp] \
-    [list pfet $bp_src_w $bp_src_l 4 vdd {p_upp vdd p_upn vdd p_upp} vbp] \
+    [list pfet $bp_src_w $bp_src_l 2 vdd {p_upp vdd p_upp} vbp] \
     [list pfet $bp_cmtail_w $bp_cmtail_l 2 vdd {p_cm1 vdd p_cm2} vbp] \
+    [list pfet $bp_src_w $bp_src_l 2 vdd {p_upn vdd p_upn} vbp] \
     [list pfet $bp_casp_w $bp_casp_l 2 vdd {p_upn bpn p_upn} vcp] {gap 1.4} \
-    [list pfet $bp_cm_w $bp_cm_l 2 p_cm2 {p_cmx p_cm2 p_cmy} {bpn vcp}]]
+    [list pfet $bp_cm_w $bp_cm_l 2 p_cm2 {p_cmy p_cm2 p_cmx} {vcp bpn}]]
 
-# boostp, nmos
+# boostp, nmos, the pair on the axis
 row [list \
     [list nfet $bp_casn_w $bp_casn_l 2 vss {p_dnp bpp p_dnp} vcn] \
-    [list nfet $bp_sink_w $bp_sink_l 2 vss {p_dnp vss p_dnn} p_cmy] \
+    [list nfet $bp_sink_w $bp_sink_l 1 vss {p_dnp vss} p_cmy] \
     [list nfet $bp_pair_w $bp_pair_l 4 vss {p_upn p_tail p_upp p_tail p_upn} {upn upp upp upn}] \
-    [list nfet $bp_tail_w $bp_tail_l 2 vss {p_tail vss p_tail} vbn] \
-    [list nfet $bp_diode_w $bp_diode_l 2 vss {p_cmx vss p_cmy} {p_cmx p_cmy}] \
+    [list nfet $bp_sink_w $bp_sink_l 1 vss {vss p_dnn} p_cmy] \
     [list nfet $bp_casn_w $bp_casn_l 2 vss {p_dnn bpn p_dnn} vcn]]
+row [list \
+    [list nfet $bp_tail_w $bp_tail_l 2 vss {p_tail vss p_tail} vbn] \
+    [list nfet $bp_diode_w $bp_diode_l 2 vss {p_cmx vss p_cmy} {p_cmx p_cmy}]]
 
 # main input pair, common centroid over two rows: a inp, b inn
 pair_row {a b b a a b b a}
 pair_row {b a a b b a a b}
 
-# boostn, pmos
+# boostn, pmos, the pair on the axis
 row [list \
     [list pfet $bn_casp_w $bn_casp_l 1 vdd {n_upp bnp} vcp] \
-    [list pfet $bn_src_w $bn_src_l 2 vdd {n_upp vdd n_upn} n_cmy] {gap 1.4} \
+    [list pfet $bn_src_w $bn_src_l 1 vdd {n_upp vdd} n_cmy] {gap 1.4} \
     [list pfet $bn_pair_w $bn_pair_l 8 n_tail {n_foldn n_tail n_foldp n_tail n_foldn n_tail n_foldp n_tail n_foldn} {foldn foldp foldp foldn foldn foldp foldp foldn}] {gap 1.4} \
-    [list pfet $bn_tail_w $bn_tail_l 2 vdd {n_tail vdd n_tail} vbp] \
-    [list pfet $bn_diode_w $bn_diode_l 2 vdd {n_cmx vdd n_cmy} {n_cmx n_cmy}] \
+    [list pfet $bn_src_w $bn_src_l 1 vdd {vdd n_upn} n_cmy] \
     [list pfet $bn_casp_w $bn_casp_l 1 vdd {bnn n_upn} vcp]]
+row [list \
+    [list pfet $bn_tail_w $bn_tail_l 2 vdd {n_tail vdd n_tail} vbp] \
+    [list pfet $bn_diode_w $bn_diode_l 2 vdd {n_cmx vdd n_cmy} {n_cmx n_cmy}]]
 
-# main nmos cascodes, p n n p
+# main nmos cascodes, p p n n
 set p [list nfet $casn_w $casn_l $casn_nf vss {foldp outp foldp outp foldp} gnp]
 set n [list nfet $casn_w $casn_l $casn_nf vss {foldn outn foldn outn foldn} gnn]
-row [list $p $n $n $p]
+row [list $p $p $n $n]
 
 # boostn, nmos
 row [list \
     [list nfet $bn_casn_w $bn_casn_l 1 vss {n_foldp bnp} vcn] \
-    [list nfet $bn_sink_w $bn_sink_l 2 vss {n_foldp vss n_foldn} vbn] \
-    [list nfet $bn_cmtail_w $bn_cmtail_l 2 vss {n_cm1 vss n_cm2} vbn] \
+    [list nfet $bn_sink_w $bn_sink_l 1 vss {n_foldp vss} vbn] \
+    [list nfet $bn_cmtail_w $bn_cmtail_l 1 vss {n_cm1 vss} vbn] \
     [list nfet $bn_cm_w $bn_cm_l 4 vss {n_cmx n_cm1 n_cmy n_cm2 n_cmx} {bnp vcn vcn bnn}] \
+    [list nfet $bn_cmtail_w $bn_cmtail_l 1 vss {vss n_cm2} vbn] \
+    [list nfet $bn_sink_w $bn_sink_l 1 vss {vss n_foldn} vbn] \
     [list nfet $bn_casn_w $bn_casn_l 1 vss {bnn n_foldn} vcn]]
 
 # main sinks (s, vbn) and common-mode steering (c, cmc), units of two fingers
