@@ -56,7 +56,7 @@ startup-tolerance: all
 	done
 
 # blocks drawn by their own scripts under layout/, each with its configuration signoff/BLOCK.toml
-DRAWN := kirb_ota
+DRAWN := kirb_ota kirb_cmfb kirb_clkgen kirb_bias kirb_trimdac
 
 layout: $(addprefix layout-,$(DRAWN))
 

@@ -37,6 +37,30 @@ def stage():
     print(f"power_mw = {1e3 * current * vdd():.6g}")
 
 
+CM_STEP_PERIODS = range(9, 17)
+CM_REFERENCE_PERIOD = 8
+TRACE_FROM = 40e-9
+
+
+def cmstep():
+    """Differential output that an input common-mode step leaves at each p2 end, and the slow part within p2."""
+    data = measure.read_wrdata(run_file("cmstep.txt"))
+    t, source, outp, outn = measure.require(data, "time", "v(sp)", "v(voutp)", "v(voutn)")
+    vout = outp - outn
+    levels = [measure.value_at(t, source, k * PERIOD + P1_END) for k in (CM_REFERENCE_PERIOD,) + tuple(CM_STEP_PERIODS)]
+    if max(levels) - min(levels) < 0.1:
+        raise SystemExit("cmstep refused: the input common mode does not step")
+
+    reference = measure.value_at(t, vout, CM_REFERENCE_PERIOD * PERIOD + P2_END)
+    steps = [measure.value_at(t, vout, k * PERIOD + P2_END) - reference for k in CM_STEP_PERIODS]
+    traces = []
+    for k in CM_STEP_PERIODS:
+        window = (t >= k * PERIOD + CLK2_EDGE + TRACE_FROM) & (t <= k * PERIOD + P2_END)
+        traces.append(np.max(np.abs(vout[window] - measure.value_at(t, vout, k * PERIOD + P2_END))))
+    print(f"cm_step_uv = {1e6 * measure.worst(np.abs(steps)):.6g}")
+    print(f"cm_trace_uv = {1e6 * measure.worst(traces):.6g}")
+
+
 STEP_EDGES = {"+1.0": 1900.5e-9, "-1.0": 2505.5e-9, "+0.7": 3110.5e-9, "-0.7": 3715.5e-9}
 SMALL_EDGE = 4320.5e-9
 SMALL_NEGATIVE_EDGE = 4925.5e-9
@@ -272,15 +296,13 @@ def loops():
     print(f"boostp_ugf_mhz = {boostp_ugf / 1e6:.6g}")
 
 
-# design currents of the probed branches in kirb_bias, one per bias line; the output branches are left out because
-# their current follows the output common mode, which no loop holds while the clocks stand in the sampling state
+# design currents of the reference and of the testbench's copies of the vbn and vbp diodes, read outside the drawn
+# bias; the output branches are left out because their current follows the output common mode, which no loop holds
+# while the clocks stand in the sampling state
 BRANCHES = {
-    "@m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id]": 10e-6,
-    "@m.xdut.xbias.xmbp.msky130_fd_pr__nfet_01v8[id]": 20e-6,
-    "@m.xdut.xbias.xdbn.msky130_fd_pr__nfet_01v8[id]": 30e-6,
-    "@m.xdut.xbias.xdci.msky130_fd_pr__pfet_01v8[id]": 7.5e-6,
-    "@m.xdut.xbias.xmcp.msky130_fd_pr__nfet_01v8[id]": 7.5e-6,
-    "@m.xdut.xbias.xsvcn.msky130_fd_pr__pfet_01v8[id]": 7.5e-6,
+    "i(vsenseref)": 10e-6,
+    "i(vsensen)": 30e-6,
+    "i(vsensep)": 10e-6,
 }
 
 # Inside kirb_ota only its ports survive extraction, so the core is judged by levels at its ports, each against
@@ -370,4 +392,4 @@ def standby():
 
 if __name__ == "__main__":
     {"stage": stage, "settle": settle, "loops": loops, "startup": startup, "biasramp": biasramp,
-     "standby": standby}[sys.argv[1]]()
+     "standby": standby, "cmstep": cmstep}[sys.argv[1]]()

@@ -5,7 +5,8 @@ kirb startup, 5 us supply ramp with clocks running, then en low for 1 us
 vdd vdd 0 pwl(0 0 5u {vdd})
 * the reference current falls to zero over the last 0.2 V below vref, as a mirror output's would, because an
 * ideal source drives iref far above the supply while the bias is off
-biref vref iref i=10u*min(1, max(0, (v(vref)-v(iref))/0.2))
+biref vref isense i=10u*min(1, max(0, (v(vref)-v(isense))/0.2))
+vsenseref isense iref 0
 vref vref 0 pwl(0 0 5u {vdd})
 ven en 0 pwl(0 0 5u {vdd} 7u {vdd} 7.001u 0 8u 0 8.001u {vdd})
 vt4 trim4 0 0
@@ -23,6 +24,15 @@ rsn sn vinn 2k
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 
+* bench copies of two bias lines, read outside the drawn bias: the vbn diode (15 um at 2 ua/um) and one 10 um
+* finger of the vbp diode (1 ua/um), each drain held at the level of the diode's own drain
+xcopyn copyn xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+vsensen copyn copynd 0
+ecopyn copynd 0 xdut.xbias.bnx 0 1
+xcopyp copyp xdut.vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vsensep copypd copyp 0
+ecopyp copypd 0 xdut.xbias.bpx 0 1
+
 xdut vinp vinn voutp voutn iref clk1 clk2 en trim4 trim3 trim2 trim1 trim0 vdd 0 kirb
 
 * at the default reltol of 1e-3 the output common mode read 1.5 mV low at ff; make startup-tolerance runs this
@@ -33,8 +43,8 @@ xdut vinp vinn voutp voutn iref clk1 clk2 en trim4 trim3 trim2 trim1 trim0 vdd 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(voutp) v(voutn) v(xdut.vcmo) @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmbp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdbn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdci.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmcp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsvcn.msky130_fd_pr__pfet_01v8[id] v(vdd) v(xdut.vcn) v(xdut.vcp) v(xdut.bnp) v(xdut.bnn) v(xdut.bpp) v(xdut.bpn) v(xdut.foldp) v(xdut.foldn) v(xdut.xbias.bnx) v(xdut.cmc) v(xdut.cmref)
+save v(voutp) v(voutn) v(xdut.vcmo) i(vsenseref) i(vsensen) i(vsensep) v(vdd) v(xdut.vcn) v(xdut.vcp) v(xdut.bnp) v(xdut.bnn) v(xdut.bpp) v(xdut.bpn) v(xdut.foldp) v(xdut.foldn) v(xdut.xbias.bnx) v(xdut.cmc) v(xdut.cmref)
 tran 0.1n 10u 0 1n
-wrdata startup.txt v(voutp) v(voutn) v(xdut.vcmo) @m.xdut.xbias.xref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmbp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdbn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xdci.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmcp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsvcn.msky130_fd_pr__pfet_01v8[id] v(vdd) v(xdut.vcn) v(xdut.vcp) v(xdut.bnp) v(xdut.bnn) v(xdut.bpp) v(xdut.bpn) v(xdut.foldp) v(xdut.foldn) v(xdut.xbias.bnx) v(xdut.cmc) v(xdut.cmref)
+wrdata startup.txt v(voutp) v(voutn) v(xdut.vcmo) i(vsenseref) i(vsensen) i(vsensep) v(vdd) v(xdut.vcn) v(xdut.vcp) v(xdut.bnp) v(xdut.bnn) v(xdut.bpp) v(xdut.bpn) v(xdut.foldp) v(xdut.foldn) v(xdut.xbias.bnx) v(xdut.cmc) v(xdut.cmref)
 .endc
 .end

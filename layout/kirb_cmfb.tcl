@@ -9,7 +9,7 @@ set ports {voutp voutn cmc vcmo cmref p1 p1b p2 p2b vdd vss}
 
 # vertical wires, from the axis outwards
 set columns(left) {vss vdd crp_out crp_cmc cmc voutp vcmo cmref p1 p2 p1b p2b}
-set columns(right) {vss vdd crn_out crn_cmc cmc voutn vcmo cmref}
+set columns(right) {vss vdd crn_out crn_cmc cmc voutn vcmo cmref p1 p2 p1b p2b}
 
 source [file join [file dirname [info script]] kirb_draw.tcl]
 
@@ -37,6 +37,9 @@ foreach type {nfet_01v8_lvt pfet_01v8_lvt} w [list $sw_n_w $sw_p_w] l [list $sw_
         lappend entries [list $type $w $l 1 $bulk [list $left $right] $gate$suffix]
     }
     row $entries
+
+    # clear of cmc, the lowest track of the row above
+    set cursor [expr {$cursor - [u 2]}]
 }
 
 channels [list left $columns(left) right $columns(right)]

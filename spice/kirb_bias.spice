@@ -89,11 +89,4 @@ xbnnoff bnn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xbppoff bpp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pmos cascode gates
 xbpnoff bpn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pmos cascode gates
 
-* wiring
-cw_vbp vbp vss 20f
-cw_vbn vbn vss 20f
-cw_vcp vcp vss 10f
-cw_vcn vcn vss 10f
-cw_cmref cmref vss 5f
-cw_sup sup vss 2f
 .ends kirb_bias

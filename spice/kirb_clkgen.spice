@@ -64,7 +64,7 @@ xp1ebp p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 
 * p1 delay line
 * p1 and p1b are taken from p1e itself, so the sampling switches always open after the top plates
-xdelay1n delay1 p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the 1.1 ns p1e lead at tt
+xdelay1n delay1 p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the 1.75 ns p1e lead at tt on the drawn block
 xdelay1p delay1 p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as the nfet
 xdelay2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long
 xdelay2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long
@@ -88,35 +88,5 @@ xon2cn on2c on2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xon2cp on2c on2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout 4
 xp2bn p2b on2c vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pfet gate of the short, 54 um lvt
 xp2bp p2b on2c vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pfet gate of the short, 54 um lvt
-
-* wiring
-cw_request1 request1 vss 2f
-cw_request1mid request1mid vss 1f
-cw_request2 request2 vss 2f
-cw_request2mid request2mid vss 1f
-cw_on1 on1 vss 3f
-cw_on1mid on1mid vss 1f
-cw_on2 on2 vss 3f
-cw_on2mid on2mid vss 1f
-cw_p1copy p1copy vss 3f
-cw_p2copy p2copy vss 3f
-cw_release1 release1 vss 3f
-cw_release2 release2 vss 3f
-cw_release1mid1 release1mid1 vss 1f
-cw_release1mid2 release1mid2 vss 1f
-cw_release2mid release2mid vss 1f
-cw_guard1a guard1a vss 2f
-cw_guard1b guard1b vss 2f
-cw_guard2a guard2a vss 2f
-cw_guard2b guard2b vss 2f
-cw_hold1 hold1 vss 3f
-cw_hold2 hold2 vss 3f
-cw_on1b on1b vss 2f
-cw_delay1 delay1 vss 2f
-cw_delay2 delay2 vss 2f
-cw_delay3 delay3 vss 2f
-cw_delay4 delay4 vss 2f
-cw_on2b on2b vss 2f
-cw_on2c on2c vss 2f
 
 .ends kirb_clkgen

@@ -52,16 +52,4 @@ xinvp3 trimb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xinvn4 trimb4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin, minimum
 xinvp4 trimb4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static pin, minimum
 
-* wiring
-cw_bit0 bit0 vss 3f
-cw_bit1 bit1 vss 4f
-cw_bit2 bit2 vss 6f
-cw_bit3 bit3 vss 10f
-cw_bus bus vss 10f
-cw_trimb0 trimb0 vss 2f
-cw_trimb1 trimb1 vss 2f
-cw_trimb2 trimb2 vss 2f
-cw_trimb3 trimb3 vss 2f
-cw_trimb4 trimb4 vss 2f
-
 .ends kirb_trimdac

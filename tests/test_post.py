@@ -365,3 +365,49 @@ def test_stage_known_answer(tmp_path, monkeypatch, capsys, gain_error, offset, t
     assert found["error_pct"] == pytest.approx(expected["error_pct"], abs=2e-3)
     assert found["offset_mv"] == pytest.approx(expected["offset_mv"], abs=2e-3)
     assert found["power_mw"] == pytest.approx(expected["power_mw"], rel=1e-4)
+
+
+# common-mode step
+
+def cmstep_record(path, shift, trace, tau=10e-9):
+    """The deck's input source; each p2 opens onto a decaying trace and, after the first step, ends at shift."""
+    _, points = source("vsrc", "cmstep.sp")
+    t = np.arange(0, 3.4e-6, 0.1e-9)
+    level = np.interp(t, points[0::2], points[1::2])
+    stepped = t >= points[4]
+    vout = np.where(stepped, shift, 0.0)
+    for k in range(17):
+        edge = k * post.PERIOD + post.CLK2_EDGE
+        inside = (t >= edge) & (t <= k * post.PERIOD + post.P2_END)
+        vout = vout + np.where(inside, trace * np.exp(-(t - edge) / tau), 0.0)
+    from records import write_wrdata
+    write_wrdata(path / "cmstep.txt", {"time": t, "v(sp)": level, "v(voutp)": 0.9 + vout / 2, "v(voutn)": 0.9 - vout / 2})
+
+
+@pytest.mark.parametrize("shift,trace", [(3e-6, 40e-6), (-3e-6, 40e-6), (1e-6, -80e-6)])
+def test_cmstep_known_answer(run, capsys, shift, trace):
+    cmstep_record(run, shift, trace)
+    post.cmstep()
+    found = figures(capsys.readouterr().out)
+    assert found["cm_step_uv"] == pytest.approx(1e6 * abs(shift), abs=0.02)
+    # the trace is read from 40 ns after the clk2 edge to the end of p2
+    end = post.P2_END - post.CLK2_EDGE
+    expected = abs(trace) * (math.exp(-post.TRACE_FROM / 10e-9) - math.exp(-end / 10e-9))
+    assert found["cm_trace_uv"] == pytest.approx(1e6 * expected, rel=0.02)
+
+
+def test_cmstep_refuses_a_flat_input(run, capsys):
+    cmstep_record(run, 3e-6, 40e-6)
+    from records import write_wrdata
+    data = np.loadtxt(run / "cmstep.txt", skiprows=1)
+    write_wrdata(run / "cmstep.txt", {"time": data[:, 0], "v(sp)": np.full(len(data), 0.9),
+                                      "v(voutp)": data[:, 2], "v(voutn)": data[:, 3]})
+    with pytest.raises(SystemExit, match="does not step"):
+        post.cmstep()
+
+
+def test_cmstep_refuses_a_missing_output(run):
+    from records import write_wrdata
+    write_wrdata(run / "cmstep.txt", {"time": np.arange(0, 3.4e-6, 1e-9), "v(sp)": np.full(3400, 0.9)})
+    with pytest.raises(Exception):
+        post.cmstep()
