@@ -56,7 +56,7 @@ startup-tolerance: all
 	done
 
 # blocks drawn by their own scripts under layout/, each with its configuration signoff/BLOCK.toml
-DRAWN := kirb_ota kirb_cmfb kirb_clkgen kirb_bias kirb_trimdac
+DRAWN := kirb_ota kirb_sampler kirb_cmfb kirb_bias kirb_trimdac kirb_clkgen
 
 layout: $(addprefix layout-,$(DRAWN))
 
@@ -76,8 +76,9 @@ extract: $(addprefix extract-,$(DRAWN))
 	mkdir -p build/pex
 	python3 -m kirb.netlist build/extracted/kirb_ota.spice build/pex/kirb_ota.spice
 
+# every drawn block on one sheet, in the order of DRAWN
 layout-png: layout
-	$(PYTHON_EXE) doc/layout.py build/gds/kirb_ota.gds doc/kirb_ota_layout.png
+	$(PYTHON_EXE) doc/layout.py doc/kirb_layout.png $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 
 # each block's shortest testbench once at the crossings of supply, temperature and passives
 CROSSINGS := ss_hot:85 ff_cold:-20 ff_hot_low_supply:85 ff_passives_high:85 ss_passives_low:-20

@@ -5,10 +5,11 @@ import sys
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 
-from kirb import deck, measure
+from kirb import deck, measure, netlist
 
 GAIN = 4.0
 CAP_FREQUENCY = 1e5
+PLATE_PAIRS = (("topp", "botp"), ("topn", "botn"), ("topp", "voutp"), ("topn", "voutn"))
 
 NOISE_CONTROL = """
 .control
@@ -58,8 +59,8 @@ def run_deck(folder, name, title, circuit, control):
     return deck.run(folder, name, title, body, control, sparse=True)
 
 
-def top_plate_capacitance(folder):
-    data = measure.read_wrdata(os.path.join(folder, "caps.txt"))
+def top_plate_capacitance(folder, name="caps.txt"):
+    data = measure.read_wrdata(os.path.join(folder, name))
     f, vtop1, vtop2, vbottom2 = measure.require(data, "frequency", "ac1.vtop1", "vtop2", "vbottom2")
     omega = 2 * math.pi * f[0]
     # a differential current of +-1 A gives 2 / (j omega C) across the two top plates
@@ -83,10 +84,23 @@ def main():
     ctop, cs = top_plate_capacitance(folder)
     cf = cs / 4
 
+    # the same capacitances without the extracted wiring between each sampling unit's plates, for the bound
+    with open(os.environ["SIGNOFF_NETLIST"]) as source:
+        lines, removed = netlist.drop_couplings(source.read().splitlines(), "kirb_sampler", PLATE_PAIRS)
+    bound_netlist = os.path.join(folder, "netlist_plates.spice")
+    with open(bound_netlist, "w") as target:
+        target.write("\n".join(lines) + "\n")
+    with open(os.path.join(ROOT, "benches", "captop.cir")) as source:
+        deck.run(folder, "caps_bound", "kirb top-plate capacitance without plate wiring", source.read(),
+                 CAP_CONTROL.replace("caps.txt", "caps_bound.txt"), sparse=True, netlist=bound_netlist)
+    ctop_bound, cs_bound = top_plate_capacitance(folder, "caps_bound.txt")
+
     data = measure.read_wrdata(os.path.join(folder, "noise.txt"))
     f, onoise = measure.require(data, "frequency", "onoise_spectrum")
     try:
         total, amplifier, ktc = measure.input_noise_uv(f, onoise, GAIN, temp, cs, cf, ctop - cs - cf)
+        bound, _, ktc_bound = measure.input_noise_uv(f, onoise, GAIN, temp, cs_bound, cs_bound / 4,
+                                                     ctop_bound - 1.25 * cs_bound)
     except measure.MeasureError as refusal:
         raise SystemExit(f"noise refused: {refusal}")
 
@@ -97,6 +111,9 @@ def main():
     print(f"amplifier_uv = {amplifier:.6g}")
     print(f"ktc_uv = {ktc:.6g}")
     print(f"input_uv = {total:.6g}")
+    print(f"plate_wiring_ff = {1e15 * removed:.6g}")
+    print(f"ktc_bound_uv = {ktc_bound:.6g}")
+    print(f"input_bound_uv = {bound:.6g}")
 
 
 if __name__ == "__main__":

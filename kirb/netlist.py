@@ -115,6 +115,35 @@ def break_at_gates(lines, subckt, net, probe):
     return out
 
 
+def drop_couplings(lines, subckt, pairs):
+    """Remove from subckt every capacitor that joins one of the net pairs, and return the lines and the farads removed.
+
+    Magic's extraction counts the met4 over a MIM unit's top plate as overlap to the met3 bottom plate, which the top
+    plate shields in silicon, so a sampling unit's extracted plate-to-plate wiring is dropped to bound the kT/C term
+    from above.
+    """
+    wanted = {frozenset(pair) for pair in pairs}
+    out = []
+    inside = False
+    found = False
+    removed = 0.0
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == subckt
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("c") and len(fields) >= 4 and frozenset(fields[1:3]) in wanted:
+            removed += _number(fields[3], line)
+            continue
+        out.append(line)
+    if not found:
+        raise NetlistError(f"no subcircuit {subckt}")
+    return out, removed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="join parallel transistor fingers of an extracted netlist")
     parser.add_argument("source")

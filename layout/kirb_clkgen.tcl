@@ -102,7 +102,7 @@ jumper {release1 release2 guard1a guard1b guard2a guard2b hold1 hold2}
 
 # early phase
 row [concat \
-    [inverter on1 on1b 1 2] [list [fet nfet 3 0.15 vss on1b p1e]] [fingers pfet 3 2 p1e on1b vdd] \
+    [inverter on1 on1b 1 2] [fingers nfet 3 2 vss on1b p1e] [fingers pfet 3 4 p1e on1b vdd] \
     [inverter p1e p1eb 1.5 3]]
 jumper {on1 on1b}
 

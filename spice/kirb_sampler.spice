@@ -37,8 +37,4 @@ xdumn topn p1eb topn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=
 xrstn voutp p1 voutn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ with the pfet, 920 ohm worst at ss -20 C near vdd/2
 xrstp voutp p1b voutn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the nfet for the weaker lvt pfet
 
-* wiring
-cw_botp botp vss 15f
-cw_botn botn vss 15f
-
 .ends kirb_sampler

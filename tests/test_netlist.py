@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from kirb.netlist import NetlistError, break_at_gates, main, merge_parallel
+from kirb.netlist import NetlistError, break_at_gates, drop_couplings, main, merge_parallel
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -88,3 +88,30 @@ def test_probe_sits_inside_its_subcircuit():
 def test_probe_refuses_a_missing_subcircuit_or_loop(subckt, net):
     with pytest.raises(NetlistError):
         break_at_gates(cm_loop(), subckt, net, "tian")
+
+
+PLATES = """.subckt kirb_sampler topp botp topn botn voutp vss
+X1 topp botp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+C0 topp botp 2.3e-14
+C1 botp topp 1e-15
+C2 topn botn 2.4e-14
+C3 topp vss 5e-14
+C4 topp voutp 2.2e-14
+.ends kirb_sampler
+.subckt other topp botp
+C9 topp botp 7e-15
+.ends other""".splitlines()
+
+
+def test_plate_couplings_leave_only_their_subcircuit():
+    lines, removed = drop_couplings(PLATES, "kirb_sampler", [("topp", "botp"), ("topp", "voutp")])
+    assert removed == pytest.approx(4.6e-14)
+    assert [line.split()[0] for line in lines if line.startswith("C")] == ["C2", "C3", "C9"]
+    assert "X1 topp botp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66" in lines
+
+
+def test_plate_couplings_refuse_a_missing_subcircuit_or_value():
+    with pytest.raises(NetlistError):
+        drop_couplings(PLATES, "nothere", [("topp", "botp")])
+    with pytest.raises(NetlistError):
+        drop_couplings(PLATES[:2] + ["C0 topp botp 23f"] + PLATES[3:], "kirb_sampler", [("topp", "botp")])

@@ -153,3 +153,43 @@ In `make crossings` on commit 68043aa the gain testbench gave no figure for samp
 ## Doublet ratio above 1.0 on two mismatch samples
 
 In `make crossings` on commit d3ad241 the output's two-exponential fit read a doublet ratio of 1.24 at ff, 1.9 V, −20 C sample 2 (a term of 7.92 ns carrying 2.9 % of the small step, against a main loop of 6.37 ns) and 2.20 at ff, 1.7 V, 85 C with low R and C sample 2 (18.2 ns, 0.07 %). In the same runs neither boost loop shows a doublet slower than 3.61 ns on the nets it holds, and the other sample at each crossing reads 0.18 and 0.24. The cause is not established: the 7.92 ns term lies near the common-mode loop's 8.6 ns (1/(2π f) of its 18.5 MHz unity-gain frequency in the loops testbench of the same sample), and the fit cannot tell such a term from the boosting doublet. No fix has been made; the doublet row is judged without mismatch, and both samples stand in signoff/pending as crossing_doublet.
+
+## Gate contacts of short devices left open
+
+LVS of the first trim DAC found its trim pins driving floating gates, and the first common-mode feedback layout left half of its switch gates off p1 and p2. At l = 0.15 um the PDK's transistor generator puts the gate contacts of a multi-finger device alternately below and above the diffusion, and the shared row procedure wires only the upper strap, so every second finger kept its gate to itself. Every device at l = 0.15 um is now drawn as single-finger cells, wide ones as several in parallel. The same rows then failed met1 spacing and area in both DRC decks: at the 0.44 um stripe pitch of l = 0.15 um the kit's via procedure puts 0.36 um met1 pads 0.08 um apart, and a one-finger gate strap is 0.080 um² against 0.083 um². The row procedure now draws such vias with their wider enclosure along the stripe and grows a short strap outwards to the area rule (layout/kirb_draw.tcl), which leaves kirb_ota's rows, all at l = 0.35 um or more, as they were.
+
+## N-wells too close in the clock generator and the bias
+
+The first clock generator and bias layouts failed nwell.2a in both DRC decks. Two pfet cells on vdd stood 0.5 um and 1 um apart, and wells closer than 1.27 um must be merged even on the same net. The cells now abut, so their wells merge.
+
+## Clock generator slowed by its own wiring
+
+The first drawn clock generator gave a p1e lead of 2.60 ns and a delay of 2.53 ns from clk2 to p2 at tt, against 0.85 ns and 0.34 ns on the schematic without wire loads (clocks testbench of signoff/kirb_clkgen.toml). Joining every inner net through a column in a side channel put 12 to 20 fF on the l = 0.8 um nodes of the delay line and the guards, against the 2 fF that the schematic's estimates assumed. Each inner net is now joined by a met4 jumper among its own stubs, which leaves about 6 fF a node and gives a lead of 1.40 to 2.33 ns and 0.40 to 1.46 ns from clk2 to p2 over tt, ss and ff, inside the clock generator's own rows. A small cell of two such inverters drawn the same way also shows about 5 fF, so the schematic's 2 fF was too low from the start; the sizes were kept, because shorter delay inverters would leave the lead on the schematic under 0.5 ns at ff.
+
+## Resistor dummies not drawn by the generator
+
+The PDK's res_high_po generator ignores its dummy parameter, so the first bias layout had no dummy bars beside the vcn resistor and the vcmo divider. The dummies are drawn as extra bars with both ends on vss, which LVS drops as shorted devices.
+
+## Bottom plates shorted in the sampling array
+
+The first LVS of kirb_sampler found botn and botp joined. In the rows where the far-column units of both sides reach the other side's trunk, their two met4 jumpers overlapped at the row's centre. They now sit 1.5 um above and below it.
+
+## Charge gain split between the sides
+
+The first extracted sampler read a charge gain of 3.994 on one side and 4.014 on the other at tt (sampler testbench). The output reset's tracks shared a track stack with the bottom plates, so in p2 the shorted bottom plates took 10 fF of coupling from voutp and 7 fF from voutn and passed the difference to both top plates. The reset now has a row of its own, and every top-plate bus spans both output trunks and both inner columns, which brought both sides to 3.9990 to 3.9995 at tt, ss and ff.
+
+## Top-plate hold lost after a reset
+
+The sampler testbench first read 1.7 pF of top-plate capacitance, because ngspice's reset after an alterparam discards an earlier alter of a source, and the top plates were held 0.27 V below vcmi. Holding them on vcmi itself fails as well, since vcmi jumps 18 mV when p1e opens and takes about 200 ns to recover. The testbench now holds the top plates with a source set to vcmi's operating point after the reset.
+
+## Clock kick on the difference signal from the common-mode feedback
+
+With the drawn common-mode feedback in the stage, every p2 opened with a kick of −80 uV on the differential output, which decayed with the main loop (common-mode step testbench at tt, core and common-mode feedback extracted, the other blocks schematic). The clock tracks ran from their columns on the left side only, so they crossed the met4 columns of crp_out and crp_cmc but not those of crn_out and crn_cmc. The clocks now have a column on each side, and the kick fell to 9 uV. The same change first put p1b next to cmc and raised the kick on the output common mode from 6 to 17 mV, so the two switch rows now stand 2 um apart, which takes the p1b coupling to cmc from 3.6 to 1.5 fF.
+
+## Start-up probes lost with the bias drawn
+
+Once kirb_bias was listed with its layout, the biasramp and startup testbenches stopped with "no such vector" on their probes of the bias devices' currents, because the extracted netlist renumbers its devices. The testbenches now read the reference current through a series source and two testbench copies of the vbn and vbp diodes, each with its drain held at the level of the diode's own drain, so start-up is judged from outside every drawn block.
+
+## Common-mode trace from an asymmetric core layout
+
+Every difference signal of the extracted core carried a slow term that followed the common-mode loop, about 40 times the schematic's (finding 16 of the design review). In the common-mode step testbench at tt, with only the core extracted, the differential output 30 ns into each p2 sat 0.64 uV from its final value, against 0.06 uV on the schematic. Two runs on copies of the extracted netlist located it: with every parasitic capacitor replaced by the mean of itself and its mirror image (p and n nets exchanged) the trace fell to 0.09 uV, and with the boost amplifiers' junction areas made equal as well to 0.04 uV. The largest differences were foldn's 4.3 fF to boostn's common-mode node and upn's 4.7 fF to boostp's, against 0.3 fF and 0.2 fF on the other side, and 4 to 5 fF more from foldn and upn to the rails. The boost amplifiers' common-mode nets had a column on one side only, the boost rows were not mirror images of themselves, the cascode rows stood in the order p n n p, and each row's track stack put the n nets' tracks below the shared rails, so their stubs crossed tracks that the p stubs did not. The rows are now drawn as mirror images of themselves with p and n exchanged, every net that is not one of a pair has a column on both sides, a pair's tracks stand side by side above the shared ones, and MIM units right of the axis are placed flipped. foldp and foldn now differ by 0.4 fF in 146 fF and upp and upn by 0.8 fF in 100 fF, and the trace 30 ns into p2 is 0.27 uV, against 0.64 uV on the old layout and 0.06 uV on the schematic. The boost amplifiers' input pairs keep their common-centroid finger order, which cannot mirror onto itself with p and n exchanged; drawn mirrored instead, they read 0.77 uV.
