@@ -33,6 +33,11 @@ READ_PERIODS = 3
 # jitter between periods
 CM_DRIFT_V = 1e-3
 
+# A clocked stage's output common mode is held to the specification's 25 mV from vcmo (startup_cm), not the
+# 20 mV that the held-p2 testbenches allow. The DAC's current at code +15 or -15 raises it by about 9 mV, which
+# took a mismatch sample from 11.6 to 20.5 mV.
+CM_LIMIT_V = 0.025
+
 
 class BenchError(RuntimeError):
     pass
@@ -98,7 +103,7 @@ class Bench:
         for period in range(self.elapsed - READ_PERIODS + 1, self.elapsed + 1):
             when = (period - 1) * PERIOD + READ_AT
             levels = [measure.value_at(t, v, when) for v in (vop, von, vcmo)]
-            errors.append(measure.check_p2_operating_point(*levels, self.vdd))
+            errors.append(measure.check_p2_operating_point(*levels, self.vdd, tol=CM_LIMIT_V))
             differential.append(levels[0] - levels[1])
 
         drift = errors[-1] - errors[-2]

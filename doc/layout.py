@@ -5,7 +5,7 @@ import tempfile
 import klayout.db
 import klayout.lay
 
-HEIGHT = 1000
+HEIGHT = 600
 GAP_UM = 20
 
 png, *sources = sys.argv[1:]

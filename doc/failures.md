@@ -193,3 +193,11 @@ Once kirb_bias was listed with its layout, the biasramp and startup testbenches 
 ## Common-mode trace from an asymmetric core layout
 
 Every difference signal of the extracted core carried a slow term that followed the common-mode loop, about 40 times the schematic's (finding 16 of the design review). In the common-mode step testbench at tt, with only the core extracted, the differential output 30 ns into each p2 sat 0.64 uV from its final value, against 0.06 uV on the schematic. Two runs on copies of the extracted netlist located it: with every parasitic capacitor replaced by the mean of itself and its mirror image (p and n nets exchanged) the trace fell to 0.09 uV, and with the boost amplifiers' junction areas made equal as well to 0.04 uV. The largest differences were foldn's 4.3 fF to boostn's common-mode node and upn's 4.7 fF to boostp's, against 0.3 fF and 0.2 fF on the other side, and 4 to 5 fF more from foldn and upn to the rails. The boost amplifiers' common-mode nets had a column on one side only, the boost rows were not mirror images of themselves, the cascode rows stood in the order p n n p, and each row's track stack put the n nets' tracks below the shared rails, so their stubs crossed tracks that the p stubs did not. The rows are now drawn as mirror images of themselves with p and n exchanged, every net that is not one of a pair has a column on both sides, a pair's tracks stand side by side above the shared ones, and MIM units right of the axis are placed flipped. foldp and foldn now differ by 0.4 fF in 146 fF and upp and upn by 0.8 fF in 100 fF, and the trace 30 ns into p2 is 0.27 uV, against 0.64 uV on the old layout and 0.06 uV on the schematic. The boost amplifiers' input pairs keep their common-centroid finger order, which cannot mirror onto itself with p and n exchanged; drawn mirrored instead, they read 0.77 uV.
+
+## Model agreement lost to a slow p1e edge
+
+With every block extracted, model_agreement read 0.0210 %FS at ss against 0.02 (sign-off run of commit 8608317 with the sampler listed). The transistors' ±1.0 V steps at ss and −20 C ended 0.02 % above the gain that the sampling network's capacitors give, while the model takes its gain from those capacitors. With the clock generator's schematic in place of its extraction the excess went away (settle testbench at ss and −20 C, final_v 0.99998 V against 1.00005 V). The drawn wiring on p1e had slowed its falling edge from 0.09 to 0.17 ns (clocks testbench at ss), and a slower edge lets the top-plate switches' channel charge split between the top plates and vcmi in a way that depends on the signal, which acts as a gain. The p1e driver is now twice as wide (6 um nfet, 12 um pfet), which gives final_v 0.99995 V and model_agreement 0.0145 %FS at ss (model testbench on a copy of the configuration with the doubled driver). The p1e lead stays 1.39 to 2.31 ns over the corners.
+
+## Offset testbench refusing a part at the DAC's ends
+
+With the p1e driver doubled, the offset testbench refused tt mismatch sample 30 and its ff twin: at code +15 the output common mode sat 20.5 mV above vcmo, past the 20 mV at which the held-p2 testbenches refuse an operating point (sign-off run of commit abcf8bc). The same session's readings ranged from 11.6 mV at code 0 to 20.5 mV at the DAC's ends, and over the 30 samples at tt from −0.9 to 11.6 mV at code 0 (a copy of the testbench that prints the common mode at every reading). The DAC's full current at code +15 or −15 enters one folding node, and the common-mode loop answers through cmc, so the output common mode moves by about 9 mV there. The part itself is legal: the specification holds the clocked stage's output common mode to 25 mV (startup_cm). The offset testbench now refuses a reading at 25 mV, and the held-p2 testbenches keep 20 mV.
