@@ -80,6 +80,30 @@ def merge_parallel(lines):
     return out
 
 
+def subckt_body(lines, subckt):
+    """Each line with its fields and where it stands: "body" inside subckt, "ends" at its end, else "".
+
+    Refuses a netlist without subckt.
+    """
+    inside = False
+    found = False
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        place = ""
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == subckt
+            found = found or inside
+        elif keyword == ".ends" and inside:
+            inside = False
+            place = "ends"
+        elif inside:
+            place = "body"
+        yield line, fields, place
+    if not found:
+        raise NetlistError(f"no subcircuit {subckt}")
+
+
 def break_at_gates(lines, subckt, net, probe):
     """Insert a Tian probe into subckt where net drives transistor gates.
 
@@ -88,28 +112,18 @@ def break_at_gates(lines, subckt, net, probe):
     probe from net to net_gate and a current source iprobe into net, both zero until a run drives them.
     """
     out = []
-    inside = False
     moved = 0
-    found = False
-    for line in lines:
-        fields = line.split()
-        keyword = fields[0].lower() if fields else ""
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1] == subckt
-            found = found or inside
-        elif keyword == ".ends" and inside:
+    for line, fields, place in subckt_body(lines, subckt):
+        if place == "ends":
             out.append(f"v{probe} {net} {net}_gate dc 0 ac 0")
             out.append(f"i{probe} 0 {net} dc 0 ac 0")
-            inside = False
-        elif inside and keyword.startswith("x") and len(fields) >= 6 and MOS.match(fields[5]):
+        elif place == "body" and fields[0].lower().startswith("x") and len(fields) >= 6 and MOS.match(fields[5]):
             drain, gate, source = fields[1:4]
             if gate == net and net not in (drain, source):
                 fields[2] = f"{net}_gate"
                 line = " ".join(fields)
                 moved += 1
         out.append(line)
-    if not found:
-        raise NetlistError(f"no subcircuit {subckt}")
     if not moved:
         raise NetlistError(f"no transistor gate on {net} in {subckt} apart from diodes")
     return out
@@ -124,23 +138,13 @@ def drop_couplings(lines, subckt, pairs):
     """
     wanted = {frozenset(pair) for pair in pairs}
     out = []
-    inside = False
-    found = False
     removed = 0.0
-    for line in lines:
-        fields = line.split()
-        keyword = fields[0].lower() if fields else ""
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1] == subckt
-            found = found or inside
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("c") and len(fields) >= 4 and frozenset(fields[1:3]) in wanted:
+    for line, fields, place in subckt_body(lines, subckt):
+        if place == "body" and fields[0].lower().startswith("c") and len(fields) >= 4 \
+                and frozenset(fields[1:3]) in wanted:
             removed += _number(fields[3], line)
             continue
         out.append(line)
-    if not found:
-        raise NetlistError(f"no subcircuit {subckt}")
     return out, removed
 
 

@@ -19,17 +19,6 @@ set columns(right) {vss vdd ibdac vbp vcp vbn vcn cmref vcmi vcmo cmc bnp bnn bp
 
 source [file join [file dirname [info script]] kirb_draw.tcl]
 
-# supply columns over the block's whole height, as straps for the assembly
-proc straps {nets} {
-    global colx
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    foreach net $nets {
-        set w [wide $net]
-        foreach x $colx($net) {rect metal4 [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2}
-    }
-}
-
 # One row of res_high_po_0p35 cells and MIM capacitors, tops aligned, centred on the axis. Each entry is
 # {res l bars}, {cap net w} or {gap um}, and each bar is {top bottom}, the nets at its ends.
 # Bars sit at a pitch of 0.83 um, and each end's contact is 1.91 um inside the cell's edge. The guard

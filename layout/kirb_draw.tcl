@@ -317,6 +317,17 @@ proc label_ports {ports} {
     }
 }
 
+# supply columns over the block's whole height, as straps for the assembly
+proc straps {nets} {
+    global colx
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    foreach net $nets {
+        set w [wide $net]
+        foreach x $colx($net) {rect metal4 [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2}
+    }
+}
+
 proc finish {name} {
     global env
     select top cell

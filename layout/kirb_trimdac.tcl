@@ -29,17 +29,6 @@ proc span {entries} {
     return $total
 }
 
-# supply columns over the block's whole height, as straps for the assembly
-proc straps {nets} {
-    global colx
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    foreach net $nets {
-        set w [wide $net]
-        foreach x $colx($net) {rect metal4 [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2}
-    }
-}
-
 file delete -force kirb_trimdac.mag
 load kirb_trimdac
 units internal
