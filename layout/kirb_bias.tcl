@@ -79,12 +79,7 @@ proc passive_row {entries} {
         getcell $cell child 0 0 parent $xc $yc
 
         if {$kind eq "cap"} {
-            foreach plate [list $bars vss] tx [list [expr {$xc - 146}] [expr {$xc + $hw - 52}]] y1 [list [expr {$yc + $h - 120}] [expr {$yc - $h + 20}]] {
-                set ty [dict get $up $plate]
-                rect metal4 [expr {$tx - 48}] $y1 [expr {$tx + 48}] [expr {$ty + 40}]
-                via 3 $tx $ty
-                lappend trackx($plate,$ty) $tx
-            }
+            plates $xc $yc $hw $h $bars vss $up 1
             continue
         }
 

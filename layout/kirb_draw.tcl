@@ -180,6 +180,18 @@ proc row {entries} {
     set reach [expr {max($reach, $total / 2)}]
 }
 
+# Both plates of a MIM unit placed at xc yc leave upwards on met4 to their met3 tracks in level: the top
+# plate's contact 0.73 um from the centre, the bottom plate's strip on the edge, mirrored when side is -1.
+proc plates {xc yc hw hh top bottom level side} {
+    global trackx
+    foreach plate [list $top $bottom] tx [list [expr {$xc - $side * 146}] [expr {$xc + $side * ($hw - 52)}]] y1 [list [expr {$yc + $hh - 120}] [expr {$yc - $hh + 20}]] {
+        set ty [dict get $level $plate]
+        rect metal4 [expr {$tx - 48}] $y1 [expr {$tx + 48}] [expr {$ty + 40}]
+        via 3 $tx $ty
+        lappend trackx($plate,$ty) $tx
+    }
+}
+
 proc bottom_net {entry} {
     expr {[llength $entry] > 3 ? [lindex $entry 3] : "vss"}
 }
@@ -234,13 +246,7 @@ proc cap_row {entries} {
             getcell $cell child 0 0 parent $xc $yc
         }
 
-        # top plate's contact 0.73 um from the centre, bottom plate's met4 strip on the edge, away from the axis when flipped
-        foreach plate [list $net $lower] tx [list [expr {$xc - $side * 146}] [expr {$xc + $side * ($hw - 52)}]] y1 [list [expr {$yc + $hh - 120}] [expr {$yc - $hh + 20}]] {
-            set ty [dict get $level $plate]
-            rect metal4 [expr {$tx - 48}] $y1 [expr {$tx + 48}] [expr {$ty + 40}]
-            via 3 $tx $ty
-            lappend trackx($plate,$ty) $tx
-        }
+        plates $xc $yc $hw $hh $net $lower $level $side
         set bottom [expr {min($bottom, $yc - $hh)}]
     }
     set reach [expr {max($reach, $total / 2)}]
