@@ -73,14 +73,27 @@ proc partner {net} {
 # The nets of a mirrored pair come first and side by side, and nets that cross
 # both halves below them, so that the stubs of one half cross no more tracks
 # than those of the other. A caller that orders its own tracks passes as_given.
+# A row drawn while levels_given is set puts those levels first, the nets of
+# one level sharing it, each on its own half.
 proc stack {nets top {order paired}} {
+    global levels_given
+    set ys {}
+    if {[info exists levels_given]} {
+        foreach level $levels_given {
+            set here [lmap net $level {expr {$net in $nets ? $net : [continue]}}]
+            if {$here eq ""} continue
+            set w [tcl::mathfunc::max {*}[lmap net $here {wide $net}]]
+            foreach net $here {dict set ys $net [expr {$top - $w / 2}]}
+            set top [expr {$top - $w - 80}]
+        }
+        set nets [lmap net $nets {expr {[dict exists $ys $net] ? [continue] : $net}}]
+    }
     set pairs {}
     foreach net $nets {
         set other [partner $net]
         if {$order eq "paired" && $other in $nets && $net ni $pairs} {lappend pairs $net $other}
     }
     set nets [concat $pairs [lmap net $nets {expr {$net in $pairs ? [continue] : $net}}]]
-    set ys {}
     foreach net $nets {
         set w [wide $net]
         dict set ys $net [expr {$top - $w / 2}]

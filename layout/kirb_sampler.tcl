@@ -43,8 +43,8 @@ proc mirror {entries} {
 
 # Like channels in kirb_draw.tcl, except that the tracks of a sided net run
 # only to the column on their own side, and each bridge {net y} joins a net's
-# columns on both sides at y.
-proc sided_channels {columns sided bridges} {
+# columns on both sides at y. The caller wires the levels of a joined net.
+proc sided_channels {columns sided bridges {joined {}}} {
     global trackx colx levels reach
     array set channel $columns
     set edge [expr {$reach + [u 2]}]
@@ -91,7 +91,7 @@ proc sided_channels {columns sided bridges} {
     }
 
     foreach net [array names levels] {
-        if {[llength [uniq $levels($net)]] > 1 && ![info exists colx($net)]} {error "net $net has no column"}
+        if {[llength [uniq $levels($net)]] > 1 && ![info exists colx($net)] && $net ni $joined} {error "net $net has no column"}
     }
 
     foreach key [array names drops] {
@@ -133,7 +133,12 @@ set west [list \
     [list nfet $top_w $top_l 1 vss {topn topn} p1eb] \
     [list nfet $top_w $top_l 1 vss {topn vcmi} p1e]]
 set cursor 0
+# The topn and topp tracks share a level, each on its own half, so that the
+# vcmi track runs as near to both. Otherwise only topp runs beside vcmi, with
+# 0.4 fF more to it, and an input common-mode step leaves 0.13 mV at the output.
+set levels_given {{topn topp} vcmi vss}
 row [concat $west [list [list gap [expr {($trunk(topp) + 60 + [u 1]) / 100.0}]]] [mirror $west]]
+unset levels_given
 
 # unit columns: ring, west, east, ring
 # The inner columns face each other with their strips, the ring with the
@@ -184,7 +189,7 @@ foreach cx [list [lindex $cxs 0] [lindex $cxs 3]] {
 }
 
 # ring rows to the ring columns over the output trunks, and across the
-# empty centre channel at the top
+# centre channel at the top, above the ends of the bottom-plate trunks
 set inner_edge [expr {[lindex $cxs 2] - $half_w}]
 foreach j {0 6} {
     set cy [lindex $cys $j]
@@ -193,7 +198,8 @@ foreach j {0 6} {
     rect metal4 $x1 [expr {$cy - 200}] $x2 [expr {$cy + 200}]
     rect metal4 [expr {-$x2}] [expr {$cy - 200}] [expr {-$x1}] [expr {$cy + 200}]
 }
-rect metal3 -$inner_edge [expr {[lindex $cys 0] - $half_h}] $inner_edge [expr {[lindex $cys 0] + $half_h}]
+set trunk_end [expr {[lindex $cys 0] - $pitch_y / 2 + 60 + [u 2]}]
+rect metal3 -$inner_edge [expr {$trunk_end + 80}] $inner_edge [expr {[lindex $cys 0] + $half_h}]
 
 # top plates on met4 buses between the rows, topn and topp alternating, so
 # that every unit touches a bus of each; topn leaves west, topp east
@@ -222,6 +228,9 @@ for {set k 0} {$k < 6} {incr k} {
 
 # bottom plates on met3 trunks: botn and botp in the centre channel, reached
 # from the far column by met4 jumpers, voutp and voutn in the side channels
+# The botn and botp trunks run 2 um past the top bus, so that topn's buses
+# cross them as often as topp's. With one crossing fewer, topn has 0.25 fF
+# less to the two bottom plates than topp.
 set trunk(botn) -90
 set trunk(botp) 90
 set trunk(voutp) -4002
@@ -247,7 +256,7 @@ set below [expr {[lindex $cys 6] - $half_h - 100}]
 set above [expr {$ytop + 100}]
 foreach net {botn botp} {
     set x $trunk($net)
-    rect metal3 [expr {$x - 50}] [expr {$below - 60}] [expr {$x + 50}] [expr {[lindex $cys 1] + 400}]
+    rect metal3 [expr {$x - 50}] [expr {$below - 60}] [expr {$x + 50}] $trunk_end
 }
 foreach net {voutp voutn} {
     set x $trunk($net)
@@ -255,10 +264,14 @@ foreach net {voutp voutn} {
     via 3 $x $above
 }
 
-# top-plate trunks
+# top-plate trunks, both from the lowest bus
+# A trunk couples to the ring column beside it by about 0.14 fF/um, so topn's
+# runs on below its own buses to the length of topp's. Otherwise topn has
+# 2.4 fF less to vss than topp, worth 0.12 mV of common-mode step error.
+set lowest [lindex [lsort -integer [concat $buses(topn) $buses(topp)]] 0]
 foreach net {topn topp} {
     set x $trunk($net)
-    rect metal4 [expr {$x - 60}] [expr {[lindex [lsort -integer $buses($net)] 0] - 60}] [expr {$x + 60}] 0
+    rect metal4 [expr {$x - 60}] [expr {$lowest - 60}] [expr {$x + 60}] 0
 }
 
 # top-plate switches to the trunks
@@ -291,6 +304,11 @@ set west [list \
 row [concat $west [mirror $west]]
 
 # input switches on p1, bottom-plate short on p2
+# The bottom-plate tracks change places at the axis, so that on both halves
+# the input track runs beside its own side's bottom plate and the vdd track
+# beside the other. Otherwise botp alone runs beside vdd, with 2.7 fF more to
+# it than botn, and an input common-mode step leaves 25 uV at the output. The
+# east half's stubs reach their levels under east names.
 set west [list \
     [list pfet_01v8_lvt $in_p_w $in_p_l $in_p_nf vdd {vinn botn vinn botn vinn botn vinn} p1b] \
     [list pfet_01v8_lvt $short_p_w $short_p_l $short_p_nf vdd {botn botp botn botp} p2b] \
@@ -299,20 +317,47 @@ set west [list \
     [list nfet_01v8_lvt $in_n_w $in_n_l 1 vss {botn vinn} p1] \
     [list nfet_01v8_lvt $short_n_w $short_n_l 1 vss {botn botp} p2] \
     [list nfet_01v8_lvt $short_n_w $short_n_l 1 vss {botp botn} p2]]
-row [concat $west [mirror $west]]
+set east {}
+foreach entry [mirror $west] {
+    if {[lindex $entry 0] ne "gap"} {lset entry 5 [string map {botn botn_east botp botp_east} [lindex $entry 5]]}
+    lappend east $entry
+}
+set levels_given {{vinn vinp} {botn botp_east} {botp botn_east} vdd vss}
+row [concat $west $east]
+unset levels_given
+
+set upper [lindex [split [array names trackx botn,*] ,] 1]
+set lower [lindex [split [array names trackx botn_east,*] ,] 1]
+set trackx(botn,$lower) [lsort -integer $trackx(botn_east,$lower)]
+set trackx(botp,$upper) [lsort -integer $trackx(botp_east,$upper)]
+unset trackx(botn_east,$lower) trackx(botp_east,$upper)
+
+# crossing at the axis: botn's trunk on down to its east track on met4, the
+# innermost botp stubs joined on met2 beneath
+set landing [expr {([lindex $trackx(botn,$lower) 0] + [lindex $trackx(botn,$lower) 1]) / 2}]
+rect metal4 [expr {$trunk(botn) - 50}] [expr {$lower - 30}] [expr {$trunk(botn) + 50}] $upper
+rect metal4 [expr {$trunk(botn) - 50}] [expr {$lower - 30}] $landing [expr {$lower + 30}]
+via 3 $landing $lower
+set west_stub [lindex [lsort -integer $trackx(botp,$lower)] end]
+set east_stub [lindex $trackx(botp,$upper) 0]
+rect metal2 [expr {$east_stub - 26}] [expr {$lower - 26}] [expr {$east_stub + 26}] $upper
+rect metal2 [expr {$west_stub - 26}] [expr {$lower - 26}] [expr {$east_stub + 26}] [expr {$lower + 26}]
 
 # bottom-plate and output trunks down to the switches
 foreach net {botn botp voutp voutn} {
-    set key [lindex [array names trackx $net,*] 0]
-    set y [lindex [split $key ,] 1]
+    if {$net in {botn botp}} {
+        set y $upper
+    } else {
+        set y [lindex [split [array names trackx $net,*] ,] 1]
+    }
     set x $trunk($net)
     via 3 $x $below
     rect metal4 [expr {$x - 50}] $y [expr {$x + 50}] $below
     via 3 $x $y
-    lappend trackx($key) $x
+    lappend trackx($net,$y) $x
 }
 
-sided_channels [list left $columns(left) right $columns(right)] $sided $bridges
+sided_channels [list left $columns(left) right $columns(right)] $sided $bridges {botn botp}
 
 # the array's trunks as the ports' columns
 foreach net {topn topp} {
