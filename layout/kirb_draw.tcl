@@ -266,20 +266,29 @@ proc cap_row {entries} {
     set cursor [expr {$bottom - [u 2]}]
 }
 
-# Vertical met4 columns in the two side channels, from the inside out, and
-# each net's met3 tracks run from its stubs to its columns.
-proc channels {columns} {
-    global trackx colx levels reach
+# Places of the vertical met4 columns in the two side channels, from the inside
+# out, added to colx; returns each one's x by {net side}.
+proc column_places {columns} {
+    global colx reach
     array set channel $columns
     set edge [expr {$reach + [u 2]}]
+    set places {}
     foreach side {left right} sign {-1 1} {
         set x $edge
         foreach net $channel($side) {
             set w [wide $net]
-            lappend colx($net) [expr {$sign * ($x + $w / 2)}]
+            dict set places [list $net $side] [expr {$sign * ($x + $w / 2)}]
+            lappend colx($net) [dict get $places [list $net $side]]
             set x [expr {$x + $w + 80}]
         }
     }
+    return $places
+}
+
+# The columns, and each net's met3 tracks from its stubs to its columns.
+proc channels {columns} {
+    global trackx colx levels
+    column_places $columns
 
     foreach key [array names trackx] {
         lassign [split $key ,] net y

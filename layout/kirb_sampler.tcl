@@ -45,18 +45,8 @@ proc mirror {entries} {
 # only to the column on their own side, and each bridge {net y} joins a net's
 # columns on both sides at y. The caller wires the levels of a joined net.
 proc sided_channels {columns sided bridges {joined {}}} {
-    global trackx colx levels reach
-    array set channel $columns
-    set edge [expr {$reach + [u 2]}]
-    foreach side {left right} sign {-1 1} {
-        set x $edge
-        foreach net $channel($side) {
-            set w [wide $net]
-            set column($net,$side) [expr {$sign * ($x + $w / 2)}]
-            lappend colx($net) $column($net,$side)
-            set x [expr {$x + $w + 80}]
-        }
-    }
+    global trackx colx levels
+    dict for {key x} [column_places $columns] {set column([join $key ,]) $x}
 
     set runs {}
     foreach key [array names trackx] {
