@@ -205,3 +205,7 @@ With the p1e driver doubled, the offset testbench refused tt mismatch sample 30 
 ## Input common mode reaching the output through the drawn sampler
 
 The own row cm_step, which steps both inputs from 0.9 V to 1.3 V and 0.5 V, read 211 to 364 uV at the output on the extracted stage against a limit of 140 uV and about 2 uV with the sampler's schematic (sign-off run of commit abcf8bc). Runs of the common-mode step testbench at tt on copies of the stage whose extracted sampler had one pair of capacitances at a time made equal showed the cause: the two top plates' totals to the bottom plates (94.80 and 94.55 fF) made no difference, while their capacitance to vss (52.89 and 50.38 fF) and to vcmi (5.20 and 4.81 fF) together accounted for 254 of the 281 uV, and the bottom plates' to vdd (7.14 and 4.48 fF) for most of the rest. topp's met4 trunk ran 17.5 um further beside the vss ring than topn's, only topp's track ran beside vcmi in the top-plate switch row, and only botp's track beside vdd in the input row. Both trunks now start at the lowest bus, the two top-plate tracks and the two input tracks each share one level, one on each half, the bottom-plate tracks change places at the axis, and the bottom-plate trunks run past the top bus so that both top plates cross them alike. The row then reads 1.0 to 1.7 uV at tt, ss and ff, and every p and n pair of the sampler's nets agrees within 0.03 fF but voutp and voutn to vdd (3.45 and 5.10 fF, worth under 1 uV). The first extension of the bottom-plate trunks ended 0.3 um from the wide vss met3 across the centre channel, which both DRC decks refused (0.4 um from met3 wider than 3 um).
+
+## Start-up not counted at ss
+
+With every block extracted, `make characterize` gave no start-up time at ss, after power-up or after en rises (commit 007b678). The datasheet counts start-up to the first p2 end from which the output common mode stays within 5 mV of vcmo, and at ss the drawn stage's common mode settles 5.03 mV from vcmo. The startup_cm row holds the same common mode to the specification's 25 mV and reads 6.8 mV at ss. No fix has been made: the count keeps its 5 mV window, and the datasheet gives no start-up time at ss.
