@@ -39,6 +39,7 @@ xdut voutp voutn cmc vcmo cmref p1 p1b p2 p2b vdd 0 kirb_cmfb
 set num_threads=1
 option method=gear
 tran 0.1n 12u 0 0.5n
+* cmc at the end of p2, five periods apart
 meas tran cmc1 find v(cmc) at=10990n
 meas tran cmc2 find v(cmc) at=11990n
 meas tran ref2 find v(cmref) at=11990n

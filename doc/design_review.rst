@@ -206,17 +206,17 @@ The signed-off stage was read again, block by block, with its testbenches, post 
      - blocks delivery
      - Every leaf block is drawn by its own Magic script under layout/ and judged by its own configuration of kind analog (DRC in both decks, LVS, extraction and its own rows at tt, ss and ff). signoff/kirb.toml lists every leaf with its layout, so every row of the stage runs on extracted netlists, and no estimated wire load is left in spice/. The assembly into the macro is still open.
      - signoff/kirb_sampler.toml, kirb_cmfb.toml, kirb_bias.toml, kirb_trimdac.toml, kirb_clkgen.toml and kirb_ota.toml; every row of signoff/kirb.toml
-     - every block's configuration SIGNOFF PASS, and every row of the stage met on the extracted blocks but the stretch row settle_70ns, with settle at 0.0486 % (ss, 85 C) and model_agreement at 0.014 %FS after the p1e driver was doubled (CI run of commit 007b678); the macro's assembly stays open in signoff/pending
+     - every block's configuration SIGNOFF PASS, and every row of the stage met on the extracted blocks but the stretch row settle_70ns, with settle at 0.0486 % (ss, 85 C) and model_agreement at 0.014 %FS after the p1e driver was doubled (CI run of commit 0a7e417); the macro's assembly stays open in signoff/pending
    * - Every difference signal of the drawn core carried a slow common-mode trace about 40 times the schematic's, handled by subtracting the odd part of two steps, with its source unknown.
      - measurement floor
      - Traced by runs on copies of the extracted core with its parasitic capacitors made mirror-symmetric (trace 30 ns into p2 from 0.64 to 0.09 uV) and its boost amplifiers' junction areas equalised as well (0.04 uV), against 0.06 uV on the schematic. The core is drawn again with every row the mirror image of itself with p and n exchanged, columns on both sides for every net that is not one of a pair, and a pair's tracks side by side above the shared ones (doc/failures.md). A common-mode step testbench prints the differential output that an input common-mode step leaves, extracted against schematic.
      - common-mode step testbench (cm_step_uv, cm_trace_uv), own row cm_step; the README's common-mode step table
-     - trace 30 ns into p2 at tt 0.27 uV with the redrawn core alone extracted, against 0.64 uV before and 0.06 uV on the schematic (common-mode step testbench on copies of the configuration); with every block extracted cm_step 1.0 to 1.7 uV against 1.9 to 2.4 uV on the schematic, and cm_trace 1.8 to 4.2 uV against 0.16 to 0.22 uV, most of it the drawn stage's pedestal settling (CI run of commit 007b678 and `signoff sim --schematic` on it)
+     - trace 30 ns into p2 at tt 0.27 uV with the redrawn core alone extracted, against 0.64 uV before and 0.06 uV on the schematic (common-mode step testbench on copies of the configuration); with every block extracted cm_step 1.0 to 1.7 uV against 1.9 to 2.4 uV on the schematic, and cm_trace 1.8 to 4.2 uV against 0.16 to 0.22 uV, most of it the drawn stage's pedestal settling (CI run of commit 0a7e417 and `signoff sim --schematic` on it)
    * - The sign-off table labelled every row "on the schematic" although the stage simulated the extracted core.
      - a label that misreads the netlist
      - Read again once every leaf was drawn: the deck rows now read as met on extracted netlists, and the command benches (noise, offset, model, boostcm) were labelled "on the schematic" only because they listed kirb_boostn and kirb_boostp, which have no layout of their own since they are drawn inside kirb_ota. They now list the drawn blocks alone, and no row simulates a schematic, so no 'tool:' row is needed.
      - the status column of signoff run signoff/kirb.toml
-     - every row of signoff/kirb.toml reads met or missed on extracted netlists, none on the schematic (CI run of commit 007b678)
+     - every row of signoff/kirb.toml reads met or missed on extracted netlists, none on the schematic (CI run of commit 0a7e417)
    * - kirb_ota.spice writes the sources and the tail as 80 identical 10 um instances.
      - readability
      - Optional, and not taken in this change: the schematic keeps its repeated instances, which LVS and the mismatch samples read as before.

@@ -64,7 +64,7 @@ xp1ebp p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 
 * p1 delay line
 * p1 and p1b are taken from p1e itself, so the sampling switches always open after the top plates
-xdelay1n delay1 p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the 1.74 ns p1e lead at tt on the drawn block
+xdelay1n delay1 p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, p1e falls 1.74 ns before p1 at tt on the drawn block
 xdelay1p delay1 p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as the nfet
 xdelay2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long
 xdelay2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long

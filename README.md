@@ -20,7 +20,7 @@ In p1 the bottom plates of Cs track the input, the top plates sit at vcmi and th
 
 ## Results
 
-Figures from `signoff run signoff/kirb.toml` in the CI run of commit 007b678, at the three corners of the specification: tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks. Every row simulates every block from its extracted layout: kirb_ota with both boost amplifiers, kirb_sampler, kirb_cmfb, kirb_bias, kirb_trimdac and kirb_clkgen. Only the wiring between the blocks, which the macro's assembly will draw, is still ideal. In that run every row of the specification and every own row passed, apart from the stretch row settle_70ns, the fault check caught all four faults of signoff/kirb.toml, and every configuration ended SIGNOFF PASS. The own rows after settle_final hold what the specification's block descriptions and the design review ask for.
+Figures from `signoff run signoff/kirb.toml` in the CI run of commit 0a7e417, at the three corners of the specification: tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks. Every row simulates every block from its extracted layout: kirb_ota with both boost amplifiers, kirb_sampler, kirb_cmfb, kirb_bias, kirb_trimdac and kirb_clkgen. Only the wiring between the blocks, which the macro's assembly will draw, is still ideal. The CI run of commit 007b678, on which `make characterize`, `make plots` and `make trim-yield` were run, gave the same figure in every row. In the run of commit 0a7e417 every row of the specification and every own row passed, apart from the stretch row settle_70ns, the fault check caught all four faults of signoff/kirb.toml, and every configuration ended SIGNOFF PASS. The own rows after settle_final hold what the specification's block descriptions and the design review ask for.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ kirb_bias mirrors iref into replicas of every bias line. vbp and vbn are low-vol
 
 ![every drawn block](doc/kirb_layout.png)
 
-Every block is drawn by a short Magic script of its own under layout/, which places the PDK's device generators and MIM units in rows about a vertical axis and wires them by hand. layout/kirb_draw.tcl holds the drawing procedures that the scripts share: a row of generator cells with its gate tracks above and its source, drain and bulk tracks below on met3, a row of MIM units, met4 columns in the channels on either side, and the port labels. `make layout` writes build/gds/BLOCK.gds for each block, `make extract` runs `signoff extract` on each, and `make layout-png` draws the sheet above with KLayout, from left to right in the order of the table.
+Every block is drawn by a short Magic script of its own under layout/, which places the PDK's device generators and MIM units in rows about a vertical axis and wires them by hand. layout/kirb_draw.tcl holds the drawing procedures that the scripts share: a row of generator cells with its gate tracks above and its source, drain and bulk tracks below on met3, a row of MIM units, met4 columns in the channels on either side, and the port labels. `make layout` writes build/gds/BLOCK.gds for each block, `make extract` runs `signoff extract` on each, and `make layout-png` draws the sheet above with KLayout, from left to right in the order of the table. The sizes are those of the GDS that `make layout` wrote on commit 0a7e417.
 
 | Block | Size (um) | Area (um²) | What the layout holds | Ports |
 |---|---|---|---|---|
@@ -91,7 +91,7 @@ The ports of each block face the neighbour that the macro's floorplan gives it: 
 
 Each block has its own configuration, signoff/BLOCK.toml, of kind analog, with its own limits in signoff/BLOCK.limits.toml and corners tt, ss and ff. `signoff run signoff/BLOCK.toml` judges DRC with the PDK's KLayout deck on one thread and with Magic's full rules, LVS with netgen, a capacitance-only extraction, and the block's own rows on its extracted netlist, with its neighbours as schematics around it. kirb_ota's fault check plants the inner p-side cascode unit gated from the n-side boost output, and kirb_sampler's a Cs unit's top plate joined to the other side's bus; LVS fails on each.
 
-In the CI run of commit 007b678 every block's configuration ended SIGNOFF PASS, with zero DRC errors in both decks and an LVS match:
+In the CI run of commit 0a7e417 every block's configuration ended SIGNOFF PASS, with zero DRC errors in both decks and an LVS match:
 
 | Configuration | Row | Limit | Worst | Where | Range over tt, ss and ff |
 |---|---|---|---|---|---|
@@ -109,11 +109,11 @@ In the CI run of commit 007b678 every block's configuration ended SIGNOFF PASS, 
 | kirb_clkgen | non-overlap, p2 to p1 | ≥ 1 ns | 4.68 ns | ss | 4.68 to 4.79 ns |
 | kirb_clkgen | clk2 to p2 | ≤ 3 ns | 1.49 ns | ss | 0.40 to 1.49 ns |
 
-Each block's testbench drives it from its neighbours' schematics and loads it with its next stage: the clock generator with the sampler and the common-mode feedback, the common-mode feedback with the clock generator, the bias and the core's two steering gates, the sampler with the bias on vcmi, the DAC with the bias on ibdac, the bias with capacitors for the core's gates and the DAC. The drawn clock generator's wiring, about 6 fF on each node of its delay line, makes the p1e lead 1.39 to 2.31 ns, against the 0.9 to 1.4 ns that the design review measured on the schematic with estimated wire loads, and its p1e driver is twice the first design's so that p1e still falls fast (doc/failures.md).
+Each block's testbench drives it from its neighbours' schematics and loads it with its next stage: the clock generator with the sampler and the common-mode feedback, the common-mode feedback with the clock generator, the bias and the core's two steering gates, the sampler with the bias on vcmi, the DAC with the bias on ibdac, the bias with capacitors for the core's gates and the DAC. The drawn clock generator's wiring makes p1e fall 1.39 to 2.31 ns before p1, against the 0.9 to 1.4 ns that the design review measured on the schematic with estimated wire loads, and its p1e driver is twice the first design's so that p1e still falls fast (doc/failures.md). That wiring is 5.8 to 6.5 fF on each node of the delay line and the guards (extracted kirb_clkgen in the CI run of commit 0a7e417).
 
 signoff/kirb.toml lists every leaf block with its layout, so every row of the stage runs on extracted netlists only, and no estimated wire load is left in spice/. kirb_boostn and kirb_boostp are drawn inside kirb_ota, whose extracted netlist is flat. `make extract` joins the fingers of each transistor of the core (kirb/netlist.py) into one instance with m and mult set to the finger count and the mean source and drain areas, so the totals are kept and the PDK's mismatch sees the whole gate area. `make joined` runs the stage testbench at tt on both. On commit 68043aa it gave the same error at every input common mode to the five printed digits, and offsets that differ by at most 0.7 nV at the input, in 73.6 s of CPU time on the joined netlist against 140.2 s on the per-finger one.
 
-Magic's extraction counts the met4 over each MIM unit's top plate as overlap to its met3 bottom plate (84 aF/um² in the PDK's Magic rules, 23 fF for a 0.5 pF unit), which the top plate shields in silicon. The extracted Cs and Cf therefore read about 4.6 % high and the kT/C term about 3 % low. The noise testbench prints a bound beside the row's figure, with every extracted capacitor between a sampling unit's plates left out of the top-plate capacitance, and the own row noise_bound holds it to the noise limit. The item stands in signoff/pending as a 'tool:' row.
+Magic's extraction counts the met4 over each MIM unit's top plate as overlap to its met3 bottom plate (84 aF/um² in the PDK's Magic rules, 23 fF for each 0.5 pF unit in the extracted kirb_sampler), which the top plate shields in silicon. The extracted Cs and Cf therefore read about 4.6 % high and the kT/C term about 3 % low (91.6 against 94.3 uV at ff and 85 C in the CI run of commit 0a7e417). The noise testbench prints a bound beside the row's figure, with every extracted capacitor between a sampling unit's plates left out of the top-plate capacitance, and the own row noise_bound holds it to the noise limit. The item stands in signoff/pending as a 'tool:' row.
 
 ## Common-mode step
 
@@ -125,13 +125,13 @@ The common-mode step testbench (benches/cmstep.sp) drives both inputs from one s
 | ss | 1.03 | 2.04 | 1.81 | 0.16 |
 | ff | 1.67 | 1.92 | 4.18 | 0.22 |
 
-The extracted figures come from the CI run of commit 007b678 and the schematic ones from `signoff sim signoff/kirb.toml cmstep --schematic` on the same commit. The bottom plates reject the input's common mode only as far as the two halves of the drawn sampler see their surroundings alike. In the sampler's first drawing the top plates' capacitance to vss and vcmi and the bottom plates' to vdd differed by up to 2.7 fF between the halves, and the row read 211 to 364 uV. The halves now agree within 0.03 fF on every pair of nets but the outputs' to vdd, and a 0.4 V step of the input common mode moves the output by 1 to 2 uV (doc/failures.md). The trace within p2 came mostly from the drawn core, whose nets' capacitances to the common-mode nets and the rails differed by 4 to 5 fF between the halves. Drawn again with every row its own mirror image, the core leaves 0.27 uV 30 ns into p2 at tt, against 0.64 uV before and 0.06 uV on the schematic, with only the core extracted. With every block drawn, the difference signal in p2 also carries the settling of the pedestal that the drawn sampling network and clock generator inject as p2 opens (−18 to −24 uV at the output, model testbench), so cm_trace_uv reads 1.8 to 4.2 uV. The settle testbench still combines two small steps of opposite sign to cancel what is common to both.
+The extracted figures come from the CI run of commit 0a7e417 and the schematic ones from `signoff sim signoff/kirb.toml cmstep --schematic` on commit 007b678, whose circuits are the same. The output common mode leaves vcmo by up to 33 mV at the first p2 end after the step to 1.3 V and is back within 9 mV a period later (tt, same run). The bottom plates reject the input's common mode only as far as the two halves of the drawn sampler see their surroundings alike. In the sampler's first drawing the top plates' capacitance to vss and vcmi and the bottom plates' to vdd differed by up to 2.7 fF between the halves, and the row read 211 to 364 uV. The halves now agree within 0.03 fF on every pair of nets but the outputs' to vdd, and a 0.4 V step of the input common mode moves the output by 1 to 2 uV (doc/failures.md). The trace within p2 came mostly from the drawn core, whose nets' capacitances to the common-mode nets and the rails differed by 4 to 5 fF between the halves. Drawn again with every row its own mirror image, the core leaves 0.27 uV 30 ns into p2 at tt, against 0.64 uV before and 0.06 uV on the schematic, with only the core extracted. With every block drawn, the difference signal in p2 also carries the settling of the pedestal that the drawn sampling network and clock generator inject as p2 opens (−18 to −24 uV at the output, model testbench), so cm_trace_uv reads 1.8 to 4.2 uV. The settle testbench still combines two small steps of opposite sign to cancel what is common to both.
 
 ## Doublet
 
 The settle testbench ends with a +12.5 mV and a −12.5 mV input step, which never slew. Half the difference of the two responses keeps the step and cancels the slow trace of the common-mode loops that the drawn core's asymmetry leaves on every difference signal. The doublet row fits the output's response to two exponentials from the end of the charge transfer, where the folding-node difference peaks, and divides the doublet's time constant by the main loop's. Beside it, each boost loop's own doublet is fitted on the nets it holds, boostn's on the folding nodes (foldp − foldn) and boostp's on the upper folding nodes (upp − upn), each as a main term, a doublet and a slow term. The boost loops' and the main loop's unity-gain frequencies come from the loops testbench of the same run. When the smaller of the output's two terms carries more than a quarter of the small step, the output cannot tell which is the main loop, and the slower term is taken for the doublet. When the output shows no second term above the fit floor, the row reads the slower of the two boost loops' doublets over the output's single time constant, and doublet_from_loops is 1. Every net shares the circuit's poles, but this reading is not a proven bound. At ss and −20 C the output's own doublet (2.42 ns) is slower than both loops' (1.70 and 2.22 ns). The settle testbench refuses a run in which a ±1.0 V or ±0.7 V step ends more than 1 % from its level, after the output with no input is subtracted.
 
-The table gives the settle and loops testbenches of the CI run of commit 007b678, every block extracted.
+The table gives the settle and loops testbenches of the CI run of commit 0a7e417, every block extracted.
 
 | Corner | tau_main | 1/(2π f) of the main loop | tau_doublet (output) | doublet share | boostn doublet | 1/(2π f) of boostn | boostp doublet | 1/(2π f) of boostp | doublet_ratio |
 |---|---|---|---|---|---|---|---|---|---|
@@ -142,7 +142,7 @@ The table gives the settle and loops testbenches of the CI run of commit 007b678
 | ff, −20 C | 6.84 ns | 6.95 ns | 1.23 ns | 3.6 % | 1.69 ns | 1.71 ns | 1.54 ns | 2.25 ns | 0.180 |
 | ff, 85 C | 8.61 ns | 8.82 ns | 1.90 ns | 2.8 % | 2.04 ns | 2.33 ns | 2.10 ns | 2.92 ns | 0.220 |
 
-The doublet on the output sits at 1.2 to 2.5 ns. It is faster than both boost loops' own doublets at five of the six points, and slower than both at ss and −20 C, where it also carries the largest share of the step. The main time constant agrees with 1/(2π f) of the main loop within 6 %, and every main time constant is 6 to 7 % longer than with only the core extracted (CI run of commit d3ad241). The fourth planted fault draws boostp's compensation at ten times its size. Its doublet then reaches well beyond the main loop, and the row reads 1.42 to 1.69 at the six points (fault check of the CI run of commit 007b678).
+The doublet on the output sits at 1.2 to 2.5 ns. It is faster than both boost loops' own doublets at five of the six points, and slower than both at ss and −20 C, where it also carries the largest share of the step. The main time constant agrees with 1/(2π f) of the main loop within 6 %, and every main time constant is 6 to 7 % longer than with only the core extracted (CI run of commit d3ad241). The fourth planted fault draws boostp's compensation at ten times its size. Its doublet then reaches well beyond the main loop, and the row reads 1.42 to 1.69 at the six points (fault check of the CI run of commit 0a7e417).
 
 ## Model
 
@@ -150,7 +150,7 @@ kirb/model.py is a model of one conversion. The settled output follows from the 
 
 The model testbench (benches/model.py) takes every parameter from its own block runs at the corner: the amplifier alone for its DC gain at five output levels, the sampling network alone for cs and cf, the stage in the sampling state for the rest of the top plate, the held amplifying phase for .noise, and one transient of the settle testbench's stimulus. In that transient the ±12.5 mV steps give the main and doublet time constants, the doublet's share and the delay, the ±0.7 V steps the slew rate, and the shorted-input periods the offset and pedestal. The model's output 90 ns after clk2 rises is compared with the transistors' on the ±1.0 V steps of the same transient, and a −1 dBFS sine of 4096 conversions gives the model's SNDR and spectrum.
 
-The model testbench of the CI run of commit 007b678 gave:
+The model testbench of the CI run of commit 0a7e417 gave:
 
 | Corner | main, doublet time constant | doublet share | slew rate | noise (kT/C, amplifier) | transistors, model at 90 ns (+1.0 V step) | agreement | SNDR |
 |---|---|---|---|---|---|---|---|
@@ -164,7 +164,7 @@ At 90 ns both exponentials have died away, so the agreement rests on the settled
 
 ## Offset trim
 
-Production test trims the offset once at 27 C and 1.8 V from two readings of the shorted-input output, at code 0 and at code 15. The code is the nearest to cancelling the first reading along the measured step. The routine (kirb/trim.py) refuses a part whose step lies outside 0.6 to 1.0 mV a code at the input or whose code would lie beyond ±15, and a reading that is not an ASCII decimal number in volts, and names the reason; a refused part is not trimmed. A dead bit 0 or 1 leaves the step inside that window, so two readings cannot find it. The offset command reads the differential output as the median of the last three p2 ends, first after twelve periods and then six or seven periods after each code change, and refuses a reading while the output common mode still moves by more than 1 mV a period. After the routine's two readings it also reads code −15, three periods after +15, since only the sign bit changes, so that both halves of the DAC are read. Each sample also reads the trimmed output again four periods later. In the CI run of commit 007b678 that later reading agreed within 0.42 uV (tt), 4.2 uV (ss) and 7.2 uV (ff). Over the 90 samples the DAC steps 0.78 to 0.95 mV a code on each side of code 0, and the smaller side spans 11.7 to 14.2 mV. The testbench refuses a reading while the output common mode lies more than 25 mV from vcmo, the specification's start-up limit; at the DAC's ends a mismatch sample's common mode rises by about 9 mV (doc/failures.md).
+Production test trims the offset once at 27 C and 1.8 V from two readings of the shorted-input output, at code 0 and at code 15. The code is the nearest to cancelling the first reading along the measured step. The routine (kirb/trim.py) refuses a part whose step lies outside 0.6 to 1.0 mV a code at the input or whose code would lie beyond ±15, and a reading that is not an ASCII decimal number in volts, and names the reason; a refused part is not trimmed. A dead bit 0 or 1 leaves the step inside that window, so two readings cannot find it. The offset command reads the differential output as the median of the last three p2 ends, first after twelve periods and then six or seven periods after each code change, and refuses a reading while the output common mode still moves by more than 1 mV a period. After the routine's two readings it also reads code −15, three periods after +15, since only the sign bit changes, so that both halves of the DAC are read. Each sample also reads the trimmed output again four periods later. In the CI run of commit 0a7e417 that later reading agreed within 0.42 uV (tt), 4.2 uV (ss) and 7.2 uV (ff). Over the 90 samples the DAC steps 0.78 to 0.95 mV a code on each side of code 0, and the smaller side spans 11.7 to 14.2 mV. The testbench refuses a reading while the output common mode lies more than 25 mV from vcmo, the specification's start-up limit; at the DAC's ends a mismatch sample's common mode rises by about 9 mV (doc/failures.md).
 
 `make trim-yield` runs the same trim routine on 10 000 model instances a corner, whose offsets and DAC steps are drawn from the spread of a sign-off run's 90 offset samples. The tester's reading is the mean of 64 conversions with the model's noise, and the offset's drift from 27 C and 1.8 V to the corner's supply and temperature is a least-squares fit over that corner's samples, with its residual drawn as noise. A refused instance counts against the yield. On the CI run of commit 007b678 no instance was refused and every instance met both offset limits at every corner, with 0.47 to 0.49 mV worst after trim and 1.62 mV worst at a corner (ss).
 
@@ -193,41 +193,41 @@ make sim     # the stage testbench at the typical corner
 make test    # the tests of the measurement, model, netlist, trim and plot code
 ```
 
-Each first installs the Python packages of requirements.txt (numpy, scipy, pytest, matplotlib) with pip, and `make sim` draws and extracts every block, which every testbench needs. `make signoff` runs `signoff run signoff/kirb.toml`, every row at every corner. On this machine `.ci/run` on a clean clone of commit 007b678, with an empty HOME, took 1145 s wall and 108 CPU minutes on 8 cores (81 CPU minutes on commit d3ad241, when only the core was drawn), most of it in the 90 offset samples and the settle testbench, which slowed from 49 s to 63 s a run with every block extracted.
+Each first installs the Python packages of requirements.txt (numpy, scipy, pytest, matplotlib) with pip, and `make sim` draws and extracts every block, which every testbench needs. `make signoff` runs `signoff run signoff/kirb.toml`, every row at every corner. On this machine `.ci/run` on a clean clone of commit 0a7e417, with an empty HOME, took 1174 s wall and 111 CPU minutes on 8 cores (81 CPU minutes on commit d3ad241, when only the core was drawn), most of it in the 90 offset samples and the settle testbench, which slowed from 49 s to 81 s a run with every block extracted.
 
 | Step of `.ci/run` | Wall time |
 |---|---|
 | pip install, `make all` (six blocks drawn and extracted) | 22 s |
-| `make test` (pytest) | 156 s |
-| `signoff run signoff/kirb.toml`: rows, then the four faults | 834 s (603 s and 229 s) |
-| the six block configurations, kirb_bias, kirb_clkgen, kirb_cmfb, kirb_ota, kirb_sampler and kirb_trimdac | 132 s (7, 7, 34, 41, 25 and 18 s) |
+| `make test` (pytest) | 154 s |
+| `signoff run signoff/kirb.toml`: rows, then the four faults | 861 s (622 s and 237 s) |
+| the six block configurations, kirb_bias, kirb_clkgen, kirb_cmfb, kirb_ota, kirb_sampler and kirb_trimdac | 136 s (8, 7, 32, 44, 24 and 21 s) |
 
 The last line of each `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
 
 ## Testbenches
 
-Every testbench feeds the inputs through 2 kΩ with 1 ns edges, runs the clocks with 95 ns phases in 200 ns, and loads each output with 1 pF. Every run uses KLU, the sparse solver. The time a run is the mean time from the first to the last file written in its run folders in the CI run of commit 007b678, where eight single-threaded runs shared the 8 cores. The block testbenches belong to each block's own configuration.
+Every testbench feeds the inputs through 2 kΩ with 1 ns edges, runs the clocks with 95 ns phases in 200 ns, and loads each output with 1 pF. Every run uses KLU, the sparse solver. The time a run is the mean time from the first to the last file written in its run folders in the CI run of commit 0a7e417, where eight single-threaded runs shared the 8 cores. The block testbenches belong to each block's own configuration.
 
 | Testbench | Stimulus | Figures | Time a run |
 |---|---|---|---|
-| stage | input staircase of ±0.175 V differential, eight levels | error_pct, power_mw | 24 s |
-| settle | +1.0 V and −1.0 V output steps, a full-scale step and ±12.5 mV input steps, each with p2 stretched to 500 ns | error_pct, error70_pct, final_v, tau_main_ns, tau_doublet_ns, doublet_share, doublet_ratio, doublet_from_loops, tau_fs_ns, boostn_doublet_ns, boostp_doublet_ns | 63 s |
-| gain | amplifier alone with DC output servos, outputs at −1.0 to +1.0 V differential, cmc and the input's DC value stepped until the servos carry no current | dc_db (within ±0.7 V), dc_step_db (at ±1.0 V), tail_vsd | 7 s |
-| loops | p2 held, Tian probes on the main, common-mode and both boost loops | pm_deg, ugf_mhz, cm_pm_deg, boost_pm_deg, boostn_ugf_mhz, boostp_ugf_mhz | 13 s |
-| boostcm | p2 held, a Tian probe in each boost amplifier's own common-mode loop, at the gates of the diode that sets its sources or sinks, in a copy of the netlist | boost_cm_pm_deg, boostn_cm_pm_deg, boostp_cm_pm_deg and their unity-gain frequencies | 9 s |
-| biasramp | supply ramp over 50 us with clocks held in p1, then en low for 2 us | bias_error_pct | 5 s |
-| startup | supply ramp over 5 us with clocks running, then en low for 1 us | cm_error_mv, bias_error_pct | 51 s |
-| standby | en high for 1.55 us, then low for 8.45 us, with clocks running and a 0.2 V differential sine at 1.25 MHz on the inputs | standby_ua, standby_drift_ua, phase_max_v, input_ua | 29 s |
+| stage | input staircase of ±0.175 V differential, eight levels | error_pct, power_mw | 26 s |
+| settle | +1.0 V and −1.0 V output steps, a full-scale step and ±12.5 mV input steps, each with p2 stretched to 500 ns | error_pct, error70_pct, final_v, tau_main_ns, tau_doublet_ns, doublet_share, doublet_ratio, doublet_from_loops, tau_fs_ns, boostn_doublet_ns, boostp_doublet_ns | 81 s |
+| gain | amplifier alone with DC output servos, outputs at −1.0 to +1.0 V differential, cmc and the input's DC value stepped until the servos carry no current | dc_db (within ±0.7 V), dc_step_db (at ±1.0 V), tail_vsd | 9 s |
+| loops | p2 held, Tian probes on the main, common-mode and both boost loops | pm_deg, ugf_mhz, cm_pm_deg, boost_pm_deg, boostn_ugf_mhz, boostp_ugf_mhz | 16 s |
+| boostcm | p2 held, a Tian probe in each boost amplifier's own common-mode loop, at the gates of the diode that sets its sources or sinks, in a copy of the netlist | boost_cm_pm_deg, boostn_cm_pm_deg, boostp_cm_pm_deg and their unity-gain frequencies | 8 s |
+| biasramp | supply ramp over 50 us with clocks held in p1, then en low for 2 us | bias_error_pct | 6 s |
+| startup | supply ramp over 5 us with clocks running, then en low for 1 us | cm_error_mv, bias_error_pct | 54 s |
+| standby | en high for 1.55 us, then low for 8.45 us, with clocks running and a 0.2 V differential sine at 1.25 MHz on the inputs | standby_ua, standby_drift_ua, phase_max_v, input_ua | 23 s |
 | noise | p2 held, .noise from 1 kHz to 1 GHz (a shorter record is refused), and the top-plate capacitance measured with p1e open, with and without the extracted wiring between each sampling unit's plates | input_uv, amplifier_uv, ktc_uv, input_bound_uv, ktc_bound_uv, plate_wiring_ff | 10 s |
-| cmstep | both inputs from one source, stepped from 0.9 V to 1.3 V and to 0.5 V at the start of p1 | cm_step_uv, cm_trace_uv | 26 s |
+| cmstep | both inputs from one source, stepped from 0.9 V to 1.3 V and to 0.5 V at the start of p1 | cm_step_uv, cm_trace_uv | 23 s |
 | offset | one ngspice session a mismatch sample: two trim readings, a reading at code −15, the trim code and its check, then the corner reading and its check | untrimmed_mv, trimmed_mv, corner_mv (also signed), code, dac_step_mv, dac_step_pos_mv, dac_step_neg_mv, dac_span_pos_mv, dac_span_neg_mv, dac_span_mv (the smaller side), settle_check_uv | 38 s a sample |
-| model | the gain testbench, the sampling network's and the stage's capacitances, .noise in p2, and the settle testbench's stimulus, then the model | agreement_pct, sndr_db and the model's parameters | 78 s |
-| sampler (signoff/kirb_sampler.toml) | the sampler alone, top plates held at vcmi, charge of a bottom-plate and an output-plate step, and the input tracking through 2 kΩ | charge_gain, tau_ns, ctop_p_pf, ctop_n_pf | 5 s |
-| cmfbblock (signoff/kirb_cmfb.toml) | the common-mode feedback alone for 60 periods, outputs at vcmo ± 0.5 V, cmc on the core's two steering gates | cmc_offset_mv, cmc_drift_uv | 31 s |
+| model | the gain testbench, the sampling network's and the stage's capacitances, .noise in p2, and the settle testbench's stimulus, then the model | agreement_pct, sndr_db and the model's parameters | 70 s |
+| sampler (signoff/kirb_sampler.toml) | the sampler alone, top plates held at vcmi, charge of a bottom-plate and an output-plate step, and the input tracking through 2 kΩ | charge_gain, tau_ns, ctop_p_pf, ctop_n_pf | 4 s |
+| cmfbblock (signoff/kirb_cmfb.toml) | the common-mode feedback alone for 60 periods, outputs at vcmo ± 0.5 V, cmc on the core's two steering gates | cmc_offset_mv, cmc_drift_uv | 30 s |
 | biasblock (signoff/kirb_bias.toml) | the bias alone, 50 us supply ramp, then en low and high, its lines on capacitors for the core's gates and the DAC's reference on ibdac | bias_error_pct | 1 s |
 | dacblock (signoff/kirb_trimdac.toml) | the DAC alone, every code from −15 to +15, folding nodes held at 0.26 V, ibdac from the bias | dac_unit_ua, dac_inl_lsb | 4 s |
 | clocks (signoff/kirb_clkgen.toml) | the clock generator alone, clk1 and clk2 through 50 Ω, loaded by the sampler and the common-mode feedback | p1e_lead_ns, p1e_lead_p1b_ns, gap_p1_p2_ns, gap_p2_p1_ns, clk2_p2_ns | 5 s |
-| gain (signoff/kirb_ota.toml) | the stage's gain testbench on the core alone | dc_db, dc_step_db | 25 s |
+| gain (signoff/kirb_ota.toml) | the stage's gain testbench on the core alone | dc_db, dc_step_db | 27 s |
 
 The p2-held testbenches (loops, boostcm, noise) tie each amplifier input to vcmi through 100 MΩ and a bench source of vcmi − vcmo, start the outputs at vdd/2 and the inputs at vdd/3 with .nodeset, and give no figure when the output common mode is more than 20 mV from vcmo or the input common mode more than 20 mV from vcmi. The clocked testbenches that start with the supply on hold the top plates at vdd/3 in their initial point, where both phases are low and the top plates would float (doc/failures.md). The startup testbench runs at reltol 1.25e-4.
 

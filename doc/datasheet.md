@@ -2,7 +2,7 @@
 
 KIRB is a fully differential switched-capacitor gain stage for the readout chain of a CMOS image sensor, to be delivered as a hard macro on SKY130 (sky130_fd_pr, 1.8 V devices). Every block is drawn and extracted; their assembly into the macro is still open (see open items). It samples a differential input on 2 pF per side, transfers the charge onto 0.5 pF, and drives the ADC's 1 pF sampling load with a gain of +4 at 5 MS/s. The main amplifier is a folded cascode with a PMOS input pair whose NMOS and PMOS cascodes are each held by a gain-boost amplifier. The input-referred offset is trimmed once in production test through a 5-bit current DAC on the folding nodes.
 
-Every figure below names its source: the extracted stage (every block from its own layout: kirb_ota with both boost amplifiers, kirb_sampler, kirb_cmfb, kirb_bias, kirb_trimdac and kirb_clkgen), the schematic alone, or the Python model. The wiring between the blocks is not drawn yet. Unless a row says otherwise, figures come from `signoff run signoff/kirb.toml` in the CI run of commit 007b678. The corners are tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks.
+Every figure below names its source: the extracted stage (every block from its own layout: kirb_ota with both boost amplifiers, kirb_sampler, kirb_cmfb, kirb_bias, kirb_trimdac and kirb_clkgen), the schematic alone, or the Python model. The wiring between the blocks is not drawn yet. Unless a row says otherwise, figures come from `signoff run signoff/kirb.toml` in the CI run of commit 0a7e417. The corners are tt (1.8 V, 27 C), ss (1.7 V, −20 C, high R and C) and ff (1.9 V, 85 C, low R and C), each also at −20 C and 85 C where the row asks.
 
 ## Block diagram
 
@@ -106,7 +106,7 @@ Start-up is counted from the supply's 90 % point, or from en's rising edge, to t
 
 ## Standby
 
-With en low every bias current is off and p1, p1e and p2 are low, so the sampling switches are open and the inputs see only the switches' junctions. The bias generator holds cmc, bnp and bnn at ground and bpp and bpn at vdd, which turns the amplifier's steering devices and cascodes off, and it holds vcmo at vdd. The figures below are read with the clocks running and a 0.2 V differential sine at 1.25 MHz on the inputs, after 1.55 us with en high (standby testbench in the CI run of commit 007b678, rows standby_current, standby_phases and standby_input).
+With en low every bias current is off and p1, p1e and p2 are low, so the sampling switches are open and the inputs see only the switches' junctions. The bias generator holds cmc, bnp and bnn at ground and bpp and bpn at vdd, which turns the amplifier's steering devices and cascodes off, and it holds vcmo at vdd. The figures below are read with the clocks running and a 0.2 V differential sine at 1.25 MHz on the inputs, after 1.55 us with en high (standby testbench in the CI run of commit 0a7e417, rows standby_current, standby_phases and standby_input).
 
 | Characteristic | tt | ss | ff | Unit |
 |---|---|---|---|---|

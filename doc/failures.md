@@ -164,7 +164,7 @@ The first clock generator and bias layouts failed nwell.2a in both DRC decks. Tw
 
 ## Clock generator slowed by its own wiring
 
-The first drawn clock generator gave a p1e lead of 2.60 ns and a delay of 2.53 ns from clk2 to p2 at tt, against 0.85 ns and 0.34 ns on the schematic without wire loads (clocks testbench of signoff/kirb_clkgen.toml). Joining every inner net through a column in a side channel put 12 to 20 fF on the l = 0.8 um nodes of the delay line and the guards, against the 2 fF that the schematic's estimates assumed. Each inner net is now joined by a met4 jumper among its own stubs, which leaves about 6 fF a node and gives a lead of 1.40 to 2.33 ns and 0.40 to 1.46 ns from clk2 to p2 over tt, ss and ff, inside the clock generator's own rows. A small cell of two such inverters drawn the same way also shows about 5 fF, so the schematic's 2 fF was too low from the start; the sizes were kept, because shorter delay inverters would leave the lead on the schematic under 0.5 ns at ff.
+In the first drawn clock generator p1e fell 2.60 ns before p1 and p2 rose 2.53 ns after clk2 at tt, against 0.85 ns and 0.34 ns on the schematic without wire loads (clocks testbench of signoff/kirb_clkgen.toml, runs while commit 8608317 was prepared). Joining every inner net through a column in a side channel put 12 to 20 fF on the l = 0.8 um nodes of the delay line and the guards, against the 2 fF that the schematic's estimates assumed. Each inner net is now joined by a met4 jumper among its own stubs, which leaves about 6 fF a node, so that p1e falls 1.40 to 2.33 ns before p1 and p2 rises 0.40 to 1.46 ns after clk2 over tt, ss and ff, inside the clock generator's own rows (the same testbench on the drawing of commit 8608317). A small cell of two such inverters drawn the same way also shows about 5 fF, so the schematic's 2 fF was too low from the start; the sizes were kept, because shorter delay inverters would leave p1e less than 0.5 ns ahead of p1 on the schematic at ff.
 
 ## Resistor dummies not drawn by the generator
 
@@ -172,19 +172,19 @@ The PDK's res_high_po generator ignores its dummy parameter, so the first bias l
 
 ## Bottom plates shorted in the sampling array
 
-The first LVS of kirb_sampler found botn and botp joined. In the rows where the far-column units of both sides reach the other side's trunk, their two met4 jumpers overlapped at the row's centre. They now sit 1.5 um above and below it.
+The first LVS of kirb_sampler, while commit abcf8bc was prepared, found botn and botp joined. In the rows where the far-column units of both sides reach the other side's trunk, their two met4 jumpers overlapped at the row's centre. They now sit 1.5 um above and below it.
 
 ## Charge gain split between the sides
 
-The first extracted sampler read a charge gain of 3.994 on one side and 4.014 on the other at tt (sampler testbench). The output reset's tracks shared a track stack with the bottom plates, so in p2 the shorted bottom plates took 10 fF of coupling from voutp and 7 fF from voutn and passed the difference to both top plates. The reset now has a row of its own, and every top-plate bus spans both output trunks and both inner columns, which brought both sides to 3.9990 to 3.9995 at tt, ss and ff.
+The first extracted sampler read a charge gain of 3.994 on one side and 4.014 on the other at tt (sampler testbench). The output reset's tracks shared a track stack with the bottom plates, so in p2 the shorted bottom plates took 10 fF of coupling from voutp and 7 fF from voutn and passed the difference to both top plates. The reset now has a row of its own, and every top-plate bus spans both output trunks and both inner columns, which brought both sides to 3.9990 to 3.9995 at tt, ss and ff (sampler testbench, runs while commit abcf8bc was prepared).
 
 ## Top-plate hold lost after a reset
 
-The sampler testbench first read 1.7 pF of top-plate capacitance, because ngspice's reset after an alterparam discards an earlier alter of a source, and the top plates were held 0.27 V below vcmi. Holding them on vcmi itself fails as well, since vcmi jumps 18 mV when p1e opens and takes about 200 ns to recover. The testbench now holds the top plates with a source set to vcmi's operating point after the reset.
+While commit abcf8bc was prepared, the sampler testbench first read 1.7 pF of top-plate capacitance, because ngspice's reset after an alterparam discards an earlier alter of a source, and the top plates were held 0.27 V below vcmi. Holding them on vcmi itself fails as well, since vcmi jumps 18 mV when p1e opens and takes about 200 ns to recover. The testbench now holds the top plates with a source set to vcmi's operating point after the reset.
 
 ## Clock kick on the difference signal from the common-mode feedback
 
-With the drawn common-mode feedback in the stage, every p2 opened with a kick of −80 uV on the differential output, which decayed with the main loop (common-mode step testbench at tt, core and common-mode feedback extracted, the other blocks schematic). The clock tracks ran from their columns on the left side only, so they crossed the met4 columns of crp_out and crp_cmc but not those of crn_out and crn_cmc. The clocks now have a column on each side, and the kick fell to 9 uV. The same change first put p1b next to cmc and raised the kick on the output common mode from 6 to 17 mV, so the two switch rows now stand 2 um apart, which takes the p1b coupling to cmc from 3.6 to 1.5 fF.
+With the drawn common-mode feedback in the stage, every p2 opened with a kick of −80 uV on the differential output, which decayed with the main loop (common-mode step testbench at tt, core and common-mode feedback extracted, the other blocks schematic, while commit 8608317 was prepared). The clock tracks ran from their columns on the left side only, so they crossed the met4 columns of crp_out and crp_cmc but not those of crn_out and crn_cmc. The clocks now have a column on each side, and the kick fell to 9 uV. The same change first put p1b next to cmc and raised the kick on the output common mode from 6 to 17 mV, so the two switch rows now stand 2 um apart, which takes the p1b coupling to cmc from 3.6 to 1.5 fF.
 
 ## Start-up probes lost with the bias drawn
 
@@ -192,11 +192,11 @@ Once kirb_bias was listed with its layout, the biasramp and startup testbenches 
 
 ## Common-mode trace from an asymmetric core layout
 
-Every difference signal of the extracted core carried a slow term that followed the common-mode loop, about 40 times the schematic's (finding 16 of the design review). In the common-mode step testbench at tt, with only the core extracted, the differential output 30 ns into each p2 sat 0.64 uV from its final value, against 0.06 uV on the schematic. Two runs on copies of the extracted netlist located it: with every parasitic capacitor replaced by the mean of itself and its mirror image (p and n nets exchanged) the trace fell to 0.09 uV, and with the boost amplifiers' junction areas made equal as well to 0.04 uV. The largest differences were foldn's 4.3 fF to boostn's common-mode node and upn's 4.7 fF to boostp's, against 0.3 fF and 0.2 fF on the other side, and 4 to 5 fF more from foldn and upn to the rails. The boost amplifiers' common-mode nets had a column on one side only, the boost rows were not mirror images of themselves, the cascode rows stood in the order p n n p, and each row's track stack put the n nets' tracks below the shared rails, so their stubs crossed tracks that the p stubs did not. The rows are now drawn as mirror images of themselves with p and n exchanged, every net that is not one of a pair has a column on both sides, a pair's tracks stand side by side above the shared ones, and MIM units right of the axis are placed flipped. foldp and foldn now differ by 0.4 fF in 146 fF and upp and upn by 0.8 fF in 100 fF, and the trace 30 ns into p2 is 0.27 uV, against 0.64 uV on the old layout and 0.06 uV on the schematic. The boost amplifiers' input pairs keep their common-centroid finger order, which cannot mirror onto itself with p and n exchanged; drawn mirrored instead, they read 0.77 uV.
+Every difference signal of the extracted core carried a slow term that followed the common-mode loop, about 40 times the schematic's (finding 16 of the design review). In the common-mode step testbench at tt, with only the core extracted (runs on copies of the configuration while commit 56048e6 was prepared), the differential output 30 ns into each p2 sat 0.64 uV from its final value, against 0.06 uV on the schematic. Two runs on copies of the extracted netlist located it: with every parasitic capacitor replaced by the mean of itself and its mirror image (p and n nets exchanged) the trace fell to 0.09 uV, and with the boost amplifiers' junction areas made equal as well to 0.04 uV. The largest differences were foldn's 4.3 fF to boostn's common-mode node and upn's 4.7 fF to boostp's, against 0.3 fF and 0.2 fF on the other side, and 4 to 5 fF more from foldn and upn to the rails. The boost amplifiers' common-mode nets had a column on one side only, the boost rows were not mirror images of themselves, the cascode rows stood in the order p n n p, and each row's track stack put the n nets' tracks below the shared rails, so their stubs crossed tracks that the p stubs did not. The rows are now drawn as mirror images of themselves with p and n exchanged, every net that is not one of a pair has a column on both sides, a pair's tracks stand side by side above the shared ones, and MIM units right of the axis are placed flipped. foldp and foldn now differ by 0.4 fF in 146 fF and upp and upn by 0.8 fF in 100 fF, and the trace 30 ns into p2 is 0.27 uV, against 0.64 uV on the old layout and 0.06 uV on the schematic. The boost amplifiers' input pairs keep their common-centroid finger order, which cannot mirror onto itself with p and n exchanged; drawn mirrored instead, they read 0.77 uV.
 
 ## Model agreement lost to a slow p1e edge
 
-With every block extracted, model_agreement read 0.0210 %FS at ss against 0.02 (sign-off run of commit 8608317 with the sampler listed). The transistors' ±1.0 V steps at ss and −20 C ended 0.02 % above the gain that the sampling network's capacitors give, while the model takes its gain from those capacitors. With the clock generator's schematic in place of its extraction the excess went away (settle testbench at ss and −20 C, final_v 0.99998 V against 1.00005 V). The drawn wiring on p1e had slowed its falling edge from 0.09 to 0.17 ns (clocks testbench at ss), and a slower edge lets the top-plate switches' channel charge split between the top plates and vcmi in a way that depends on the signal, which acts as a gain. The p1e driver is now twice as wide (6 um nfet, 12 um pfet), which gives final_v 0.99995 V and model_agreement 0.0145 %FS at ss (model testbench on a copy of the configuration with the doubled driver). The p1e lead stays 1.39 to 2.31 ns over the corners.
+With every block extracted, model_agreement read 0.0210 %FS at ss against 0.02 (sign-off run of commit 8608317 with the sampler listed). The transistors' ±1.0 V steps at ss and −20 C ended 0.02 % above the gain that the sampling network's capacitors give, while the model takes its gain from those capacitors. With the clock generator's schematic in place of its extraction the excess went away (settle testbench at ss and −20 C, final_v 0.99998 V against 1.00005 V). The drawn wiring on p1e had slowed its falling edge from 0.09 to 0.17 ns (clocks testbench at ss), and a slower edge lets the top-plate switches' channel charge split between the top plates and vcmi in a way that depends on the signal, which acts as a gain. The p1e driver is now twice as wide (6 um nfet, 12 um pfet), which gives final_v 0.99995 V and model_agreement 0.0145 %FS at ss (model testbench on a copy of the configuration with the doubled driver). p1e still falls 1.39 to 2.31 ns before p1 over the corners (CI run of commit 0a7e417).
 
 ## Offset testbench refusing a part at the DAC's ends
 
