@@ -209,3 +209,11 @@ The own row cm_step, which steps both inputs from 0.9 V to 1.3 V and 0.5 V, read
 ## Start-up not counted at ss
 
 With every block extracted, `make characterize` gave no start-up time at ss, after power-up or after en rises (commit 007b678). The datasheet counts start-up to the first p2 end from which the output common mode stays within 5 mV of vcmo, and at ss the drawn stage's common mode settles 5.03 mV from vcmo. The startup_cm row holds the same common mode to the specification's 25 mV and reads 6.8 mV at ss. No fix has been made: the count keeps its 5 mV window, and the datasheet gives no start-up time at ss.
+
+## Common-mode feedback row that read its own settling
+
+The first testbench of kirb_cmfb alone read the change of cmc over a 50 mV step of the output common mode, 6 us after the step, and gave 0.87 at tt against the 1.0 that the refresh must reach. The core's two steering gates put 2.6 pF on cmc against 0.2 pF of refresh capacitance, so cmc follows with a time constant of about 14 periods, and the figure measured the testbench's length, not the block (runs while commit 8fe4feb was prepared). The testbench now holds the outputs at vcmo ± 0.5 V for 60 periods and reads cmc against cmref at the end of p2, with a second row that the last five periods move it by at most 500 uV; no row of the block was ever committed on the first reading.
+
+## Noise read through the MIM overlap
+
+The extracted sampler put 23 fF between each 0.5 pF unit's top and bottom plates beside the MIM device itself, 4.6 % of the unit (extracted kirb_sampler, commit abcf8bc). The PDK's Magic rules count met4 over met3 at 84 aF/um² even where the MIM's top plate lies between them and shields the two in silicon, so the extracted Cs and Cf read high and the kT/C term about 3 % low. A unit drawn with 20 % contact coverage carried 6 fF instead of 22 fF in a scratch extraction, but the sampler's buses connect to the whole top plate, so the units keep full coverage. The noise testbench now also gives the figure without that wiring, held by the own row noise_bound, and the extraction's overlap stands in signoff/pending as a 'tool:' row.
