@@ -212,7 +212,7 @@ With every block extracted, `make characterize` gave no start-up time at ss, aft
 
 ## Common-mode feedback row that read its own settling
 
-The first testbench of kirb_cmfb alone read the change of cmc over a 50 mV step of the output common mode, 6 us after the step, and gave 0.87 at tt against the 1.0 that the refresh must reach. The core's two steering gates put 2.6 pF on cmc against 0.2 pF of refresh capacitance, so cmc follows with a time constant of about 14 periods, and the figure measured the testbench's length, not the block (runs while commit 8fe4feb was prepared). The testbench now holds the outputs at vcmo ± 0.5 V for 60 periods and reads cmc against cmref at the end of p2, with a second row that the last five periods move it by at most 500 uV; no row of the block was ever committed on the first reading.
+The first testbench of kirb_cmfb alone read the change of cmc over a 50 mV step of the output common mode, 6 us after the step, and gave 0.87 at tt against the 1.0 that the refresh must reach. The core's two steering gates put 2.6 pF on cmc against 0.2 pF of refresh capacitance, so cmc follows with a time constant of about 14 periods, and the figure measured the testbench's length, not the block (runs while commit 88c0ed9 was prepared). The testbench now holds the outputs at vcmo ± 0.5 V for 60 periods and reads cmc against cmref at the end of p2, with a second row that the last five periods move it by at most 500 uV; no row of the block was ever committed on the first reading.
 
 ## Noise read through the MIM overlap
 
