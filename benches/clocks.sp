@@ -3,9 +3,10 @@ kirb clock generator phases, loaded by the sampler and the common-mode feedback
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
-* bench phases, 95 ns at 50 % in 200 ns, through the macro pins
-vclk1 clk1src 0 pulse(0 {vdd} 0 1n 1n 94n 200n)
-vclk2 clk2src 0 pulse(0 {vdd} 100n 1n 1n 94n 200n)
+* bench phases of width ns at 50 % in 200 ns, 1 ns edges, through the macro pins; 100 gives complementary clocks
+.param width=95
+vclk1 clk1src 0 pulse(0 {vdd} 0 1n 1n {width*1n-1n} 200n)
+vclk2 clk2src 0 pulse(0 {vdd} 100n 1n 1n {width*1n-1n} 200n)
 rclk1 clk1src clk1 50
 rclk2 clk2src clk2 50
 

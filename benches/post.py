@@ -6,6 +6,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from kirb import measure
+from ds_post import crossings
 
 PERIOD = 200e-9
 P1_END = 94e-9
@@ -145,10 +146,10 @@ def labelled(fit):
     return measure.TwoExponentialFit(fit.tau_doublet, fit.tau_main, fit.a_doublet, fit.a_main), True
 
 
-def check_levels(t, vout, finals):
+def check_levels(finals, zero):
     """Refuse a record in which a step's final value, less the output with no input, is off its nominal level."""
-    zero = measure.value_at(t, vout, ZERO_PERIOD * PERIOD + P2_END)
-    for step, level in STEP_LEVELS.items():
+    for step in finals:
+        level = STEP_LEVELS[step]
         if abs(finals[step] - zero - level) > LEVEL_TOLERANCE * abs(level):
             raise measure.MeasureError(
                 f"the {step} V step ends at {finals[step]:.6g} V with {zero:.6g} V at no input, "
@@ -178,7 +179,7 @@ def settle():
     finals = {step: measure.value_at(t, vout, edge + FINAL_AT) for step, edge in STEP_EDGES.items()}
     # a step that is missing or cut short would read as settled
     try:
-        check_levels(t, vout, finals)
+        check_levels(finals, measure.value_at(t, vout, ZERO_PERIOD * PERIOD + P2_END))
     except measure.MeasureError as refusal:
         raise SystemExit(f"settle refused: {refusal}")
     errors90 = [measure.settle_error_pct(t, vout, STEP_EDGES[s], 90e-9, finals[s]) for s in ("+1.0", "-1.0")]
@@ -258,6 +259,48 @@ def settle():
         print(f"tau_main_ns = {1e9 * tau_main:.6g}")
         print(f"doublet_ratio = {max(loops.values()) / tau_main:.6g}")
         print("doublet_from_loops = 1")
+
+
+# a stretched p2 keeps clk2 high for 500 ns, a plain one for at most 100 ns
+STRETCHED = 300e-9
+
+
+def settlegap():
+    """The settle row's +1.0 V and -1.0 V steps with longer clock phases, each read 90 ns after clk2 rises.
+
+    Time zero is clk2 crossing vdd/2 at the macro's pin, found in the record, so the same reading serves
+    every phase width. p2_delay_ns is the later of the two steps' delays from clk2 to p2 rising at vdd/2.
+    """
+    data = measure.read_wrdata(run_file("settlegap.txt"))
+    t, clk2, p2, outp, outn = measure.require(data, "time", "v(clk2)", "v(xdut.p2)", "v(voutp)", "v(voutn)")
+    vout = outp - outn
+    half = vdd() / 2
+
+    rises = crossings(t, clk2, half, True, t[0], t[-1])
+    falls = crossings(t, clk2, half, False, t[0], t[-1])
+    stretched = [rise for rise in rises if not any(rise < fall < rise + STRETCHED for fall in falls)
+                 and rise + FINAL_AT <= t[-1]]
+    if len(stretched) != 2:
+        raise SystemExit(f"settlegap refused: {len(stretched)} stretched clk2 phases in the record, expected 2")
+    before = [fall for fall in falls if fall < stretched[0]]
+    if not before:
+        raise SystemExit("settlegap refused: no plain p2 before the first step")
+
+    steps = dict(zip(("+1.0", "-1.0"), stretched))
+    finals = {step: measure.value_at(t, vout, edge + FINAL_AT) for step, edge in steps.items()}
+    try:
+        check_levels(finals, measure.value_at(t, vout, before[-1] - 0.5e-9))
+        delays = [crossings(t, p2, half, True, edge, edge + 50e-9) for edge in steps.values()]
+    except measure.MeasureError as refusal:
+        raise SystemExit(f"settlegap refused: {refusal}")
+    if any(len(found) != 1 for found in delays):
+        raise SystemExit("settlegap refused: p2 does not rise once within 50 ns of each stretched clk2")
+    errors = {step: measure.settle_error_pct(t, vout, edge, 90e-9, finals[step]) for step, edge in steps.items()}
+
+    print(f"error_pct = {measure.worst(list(errors.values())):.6g}")
+    print(f"error_pos_pct = {errors['+1.0']:.6g}")
+    print(f"error_neg_pct = {errors['-1.0']:.6g}")
+    print(f"p2_delay_ns = {1e9 * max(found[0] - edge for found, edge in zip(delays, steps.values())):.6g}")
 
 
 def loop_margin(name, first_plot):
@@ -392,4 +435,4 @@ def standby():
 
 if __name__ == "__main__":
     {"stage": stage, "settle": settle, "loops": loops, "startup": startup, "biasramp": biasramp,
-     "standby": standby, "cmstep": cmstep}[sys.argv[1]]()
+     "standby": standby, "cmstep": cmstep, "settlegap": settlegap}[sys.argv[1]]()

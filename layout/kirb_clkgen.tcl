@@ -26,7 +26,7 @@ proc inverter {in out wn wp {l 0.15}} {
 }
 
 # Inner nets join their tracks through a met4 jumper among their own stubs, not through a channel
-# column, because every femtofarad of wire slows the l = 0.8 inverters of the delay line and the
+# column, because every femtofarad of wire slows the weak inverters of the delay line and the
 # guards.
 set jumpers {}
 
@@ -94,7 +94,7 @@ jumper {p1copy p2copy}
 
 # guard delays
 row [concat \
-    [inverter release1 guard1a 0.42 0.42 0.8] [inverter guard1a guard1b 0.42 0.42 0.8] \
+    [inverter release1 guard1a 0.42 0.42 0.35] [inverter guard1a guard1b 0.42 0.42 0.35] \
     [inverter guard1b hold1 0.42 0.84] {{gap 0.5}} \
     [inverter release2 guard2a 0.42 0.42 0.8] [inverter guard2a guard2b 0.42 0.42 0.8] \
     [inverter guard2b hold2 0.42 0.84]]
@@ -107,7 +107,7 @@ row [concat \
 jumper {on1 on1b}
 
 # head of the p1 delay line
-row [concat [inverter p1e delay1 0.42 0.42 0.8] [inverter delay1 delay2 0.42 0.42 0.8]]
+row [concat [inverter p1e delay1 0.42 0.42 0.35] [inverter delay1 delay2 0.42 0.42 0.35]]
 jumper delay1
 
 # p1 drivers

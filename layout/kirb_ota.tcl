@@ -6,7 +6,7 @@ set pair_w 6.25; set pair_l 0.25; set pair_unit 4
 set casp_w 6.65; set casp_l 0.35; set casp_nf 10
 set casn_w 6.75; set casn_l 0.5;  set casn_nf 4
 set sink_w 10;   set sink_l 2;    set sink_nf 20
-set load_w 15.66
+set load_w 14.6
 
 set bp_src_w 9;     set bp_src_l 1
 set bp_cmtail_w 6;  set bp_cmtail_l 1

@@ -119,15 +119,16 @@ xsrcn_19 upn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58
 xsrcn_20 upn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ finger
 
 * load
-* spare settling is traded for a lower noise bandwidth, which sets the thermal noise of the sinks and of boostn at the output
-xcloadp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 2 pf in all with the three below
-xcloadp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf
-xcloadp3 outp vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf
-xcloadp4 outp vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf
-xcloadn1 outn vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf
-xcloadn2 outn vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf
-xcloadn3 outn vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf
-xcloadn4 outn vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pf
+* spare settling is traded for a lower noise bandwidth, which sets the thermal noise of the sinks and of boostn at the output;
+* 1.75 pf a side leaves the step settled within 90 ns of clk2 with complementary clocks at ss and 85 c
+xcloadp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6 $ 1.75 pf in all with the three below
+xcloadp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6 $ 0.44 pf
+xcloadp3 outp vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6 $ 0.44 pf
+xcloadp4 outp vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6 $ 0.44 pf
+xcloadn1 outn vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6 $ 0.44 pf
+xcloadn2 outn vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6 $ 0.44 pf
+xcloadn3 outn vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6 $ 0.44 pf
+xcloadn4 outn vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6 $ 0.44 pf
 
 * gain boosting, each amplifier inverts from the cascode's source to its gate
 xboostn foldn foldp bnp bnn vbn vbp vcn vcp vdd vss kirb_boostn

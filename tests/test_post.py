@@ -411,3 +411,90 @@ def test_cmstep_refuses_a_missing_output(run):
     write_wrdata(run / "cmstep.txt", {"time": np.arange(0, 3.4e-6, 1e-9), "v(sp)": np.full(3400, 0.9)})
     with pytest.raises(Exception):
         post.cmstep()
+
+
+# settlegap testbench: the settle row's 1.0 V steps with longer clock phases
+
+GAP_T = np.arange(0, 3.01e-6, 0.2e-9)
+
+
+def clock_wave(t, edges):
+    """A clock with 1 ns edges from (rise start, fall start) pairs."""
+    wave = np.zeros_like(t)
+    for rise, fall in edges:
+        wave = np.maximum(wave, np.clip(np.minimum(t - rise, fall + 1e-9 - t) / 1e-9, 0, 1))
+    return VDD * wave
+
+
+def settlegap_record(folder, width, delay, responses, levels=(1.0, -1.0), p2=True, drop=None):
+    """The settlegap testbench's record for an ideal stage: p2 opens delay after clk2 crosses vdd/2."""
+    plain = [(200e-9 * k + 100e-9, 200e-9 * k + 100e-9 + width) for k in range(9)]
+    stretched = [(1900e-9, 2400e-9), (2600e-9 - width, 3100e-9 - width)]
+    clk2 = clock_wave(GAP_T, plain + stretched)
+    phase = clock_wave(GAP_T, [(rise + 0.5e-9 + delay - 0.5e-9, fall) for rise, fall in plain + stretched])
+    out = np.zeros_like(GAP_T)
+    for (rise, fall), level, response in zip(stretched, levels, responses):
+        opened = rise + 0.5e-9 + delay
+        inside = (GAP_T >= opened) & (GAP_T <= fall)
+        out[inside] = level * (1 - settling_error(GAP_T[inside] - opened, *response))
+    columns = {"time": GAP_T, "v(clk2)": clk2, "v(xdut.p2)": phase if p2 else np.zeros_like(GAP_T),
+               "v(voutp)": 0.9 + out / 2, "v(voutn)": 0.9 - out / 2}
+    if drop:
+        del columns[drop]
+    write_record(folder / "settlegap.txt", columns)
+
+
+def run_settlegap(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    post.settlegap()
+    return figures(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("width, delay, positive, negative", [
+    (100e-9, 4.2e-9, (12e-9,), (10e-9,)),
+    (100e-9, 4.2e-9, (10e-9,), (12e-9,)),
+    (97.5e-9, 1.6e-9, (11e-9, 0.05, 2e-9), (9e-9,)),
+    (95e-9, 0.7e-9, (9e-9,), (11e-9, 0.05, 2e-9)),
+])
+def test_settlegap_known_answer(tmp_path, monkeypatch, capsys, width, delay, positive, negative):
+    settlegap_record(tmp_path, width, delay, (positive, negative))
+    found = run_settlegap(tmp_path, monkeypatch, capsys)
+
+    # read 90 ns after clk2 crosses vdd/2, so p2's delay counts against the step
+    errors = [100 * settling_error(90e-9 - delay, *response) / (1 - settling_error(495e-9 - delay, *response))
+              for response in (positive, negative)]
+    assert found["error_pos_pct"] == pytest.approx(errors[0], rel=2e-3)
+    assert found["error_neg_pct"] == pytest.approx(errors[1], rel=2e-3)
+    assert found["error_pct"] == pytest.approx(max(errors), rel=2e-3)
+    assert found["p2_delay_ns"] == pytest.approx(1e9 * delay, abs=0.02)
+
+
+def test_settlegap_delay_moves_the_error(tmp_path, monkeypatch, capsys):
+    settlegap_record(tmp_path, 100e-9, 1e-9, ((12e-9,), (12e-9,)))
+    early = run_settlegap(tmp_path, monkeypatch, capsys)["error_pct"]
+    settlegap_record(tmp_path, 100e-9, 5e-9, ((12e-9,), (12e-9,)))
+    late = run_settlegap(tmp_path, monkeypatch, capsys)["error_pct"]
+    assert late / early == pytest.approx(math.exp(4e-9 / 12e-9), rel=2e-3)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ({"levels": (1.0, 0.0)}, "the -1.0 V step ends at"),
+    ({"levels": (0.97, -1.0)}, r"the \+1.0 V step ends at"),
+    ({"p2": False}, "p2 does not rise"),
+    ({"drop": "v(xdut.p2)"}, "p2"),
+    ({"drop": "v(clk2)"}, "clk2"),
+])
+def test_settlegap_refuses_a_damaged_record(tmp_path, monkeypatch, capsys, damage, message):
+    settlegap_record(tmp_path, 100e-9, 4e-9, ((12e-9,), (12e-9,)), **damage)
+    with pytest.raises((SystemExit, Exception), match=message):
+        run_settlegap(tmp_path, monkeypatch, capsys)
+
+
+def test_settlegap_refuses_a_record_without_two_stretched_phases(tmp_path, monkeypatch, capsys):
+    settlegap_record(tmp_path, 100e-9, 4e-9, ((12e-9,), (12e-9,)))
+    record = (tmp_path / "settlegap.txt").read_text().splitlines()
+    kept = [record[0]] + [line for line in record[1:] if float(line.split()[0]) < 2.55e-6]
+    (tmp_path / "settlegap.txt").write_text("\n".join(kept) + "\n")
+    with pytest.raises(SystemExit, match="1 stretched clk2 phases"):
+        run_settlegap(tmp_path, monkeypatch, capsys)

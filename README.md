@@ -60,7 +60,7 @@ The settle row keeps 2.8 % of margin at ss and 85 C, against 41 % with only the 
 
 ## Amplifier
 
-The PMOS pair (200 um a side at L = 0.25 um, drawn as 32 fingers of 6.25 um) takes 400 uA from its tail and folds into NMOS sinks of 400 uA a side, so neither cascode turns off while the pair slews. The PMOS sources carry 200 uA a side. kirb_boostn holds the folding nodes near 0.26 V through the NMOS cascode gates, and kirb_boostp holds the upper folding nodes at vdd − 0.21 V through the PMOS cascode gates. Each boost amplifier is a small folded cascode with its own common-mode loop and a MIM capacitor on each output that sets its unity-gain frequency between 50 and 100 MHz. A switched-capacitor CMFB drives 40 % of the sink current through cmc. Each output carries 2 pF of MIM inside the macro, which trades spare settling time for a lower noise bandwidth.
+The PMOS pair (200 um a side at L = 0.25 um, drawn as 32 fingers of 6.25 um) takes 400 uA from its tail and folds into NMOS sinks of 400 uA a side, so neither cascode turns off while the pair slews. The PMOS sources carry 200 uA a side. kirb_boostn holds the folding nodes near 0.26 V through the NMOS cascode gates, and kirb_boostp holds the upper folding nodes at vdd − 0.21 V through the PMOS cascode gates. Each boost amplifier is a small folded cascode with its own common-mode loop and a MIM capacitor on each output that sets its unity-gain frequency between 50 and 100 MHz. A switched-capacitor CMFB drives 40 % of the sink current through cmc. Each output carries 1.75 pF of MIM inside the macro, which trades spare settling time for a lower noise bandwidth.
 
 | Block | Current (operating point of benches/p2hold.cir at tt, 27 C, commit 6d075e3) |
 |---|---|

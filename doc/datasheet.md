@@ -31,7 +31,7 @@ In p1 the bottom plates of Cs track the input through transmission gates, the to
 | vinp, vinn | input | differential input, ±0.175 V full scale, through the column buffer's source impedance |
 | voutp, voutn | output | differential output, ±0.7 V full scale about vcmo = vdd/2, for a 1 pF load per side |
 | iref | input | reference current, 10 uA sunk by the bias generator |
-| clk1, clk2 | input | non-overlapping phase clocks: clk1 high samples, clk2 high amplifies |
+| clk1, clk2 | input | phase clocks: clk1 high samples, clk2 high amplifies; they may be complementary, as the stage makes its own non-overlapping phases |
 | en | input | high enables; low turns every bias current off and every phase low |
 | trim4 .. trim0 | input | offset trim word, sign-magnitude: trim4 is the sign, trim3 .. trim0 the magnitude; 00000 is trim off and 10000 is never written |
 | vdd, vss | supply | 1.7 to 1.9 V, ground |
@@ -44,7 +44,7 @@ In p1 the bottom plates of Cs track the input through transmission gates, the to
 | Temperature | −20 | 27 | 85 | C |
 | Reference current iref | | 10 | | uA |
 | Conversion rate | | 5 | | MS/s |
-| clk1 and clk2 high time, each in a 200 ns period | 95 | | | ns |
+| clk1 and clk2 high time at vdd/2, each in a 200 ns period, so that the gap between them runs from 5 ns down to none (complementary clocks) | 95 | | 100 | ns |
 | Clock edges | | 1 | | ns |
 | Input common mode | 0.5 | 0.9 | 1.3 | V |
 | Input differential range | −0.175 | | 0.175 | V |
