@@ -222,3 +222,8 @@ The signed-off stage was read again, block by block, with its testbenches, post 
      - Optional, and not taken in this change: the schematic keeps its repeated instances, which LVS and the mismatch samples read as before.
      - none
      - not done
+   * - Testbenches ran only 95 ns phases; with 100 ns phases the step missed settle at ss, 85 C.
+     - fails a row
+     - Shorter clock-generator delays; 1.75 pF output load.
+     - own row settle_gap
+     - 0.0383 % worst (CI run of commit 9d5e03a)

@@ -147,7 +147,7 @@ def settle_plot(runs, output):
     axis.axvline(1e9 * SETTLE_AT, color="black", linestyle=":", linewidth=0.8)
     axis.set_xlim(0, 1e9 * SETTLE_SPAN)
     axis.set_ylim(1e-4, 200)
-    axis.set_xlabel("time after p2 rises (ns)")
+    axis.set_xlabel("time after clk2 rises (ns)")
     axis.set_ylabel("|error| (%)")
     axis.set_title("Settling of a 1.0 V differential output step")
     axis.grid(True, which="major", linewidth=0.4)

@@ -222,7 +222,7 @@ The extracted sampler put 23 fF between each 0.5 pF unit's top and bottom plates
 
 Every testbench drove clk1 and clk2 high for 95 ns with 5 ns gaps, the shortest phases that the specification allows. With both clocks high for 100 ns (complementary) the settle row's 1.0 V step read 0.0735 % at ss, 1.7 V, 85 C, 90 ns after clk2 rises, against 0.05 %, and 0.0588 % with 97.5 ns phases (settlegap testbench on commit 3d8ccfb; 0.0486 % with 95 ns phases). p2 could rise only after p1e had fallen (0.70 ns after clk1), the delay line's two l = 0.8 um inverters had brought p1 down (2.37 ns later) and the release detector and its guard of two more had passed (2.17 ns), 6.5 ns after clk1 fell on the drawn block. At ss and −20 C the guard set p2's start even with 5 ns gaps (clk2 to p2 1.49 ns, against 0.50 ns at tt).
 
-Three changes were tried, each with the settlegap testbench at ss and 85 C on the extracted blocks (working copies of commit 3d8ccfb):
+Three changes were tried, each with the settlegap and settle testbenches at ss and 85 C and the noise testbench at ff and 85 C on the extracted blocks (working copies of commit 3d8ccfb; the unchanged stage's noise is the CI run of commit 0a7e417):
 
 | Change | 100 ns phases | 97.5 ns | 95 ns (settle) | noise, ff 85 C |
 |---|---|---|---|---|
