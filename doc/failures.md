@@ -220,17 +220,17 @@ The extracted sampler put 23 fF between each 0.5 pF unit's top and bottom plates
 
 ## Settling lost to the clock generator with longer phases
 
-Every testbench drove clk1 and clk2 high for 95 ns with 5 ns gaps, the shortest phases that the specification allows. With both clocks high for 100 ns (complementary) the settle row's 1.0 V step read 0.0735 % at ss, 1.7 V, 85 C, 90 ns after clk2 rises, against 0.05 %, and 0.0588 % with 97.5 ns phases (settlegap testbench on commit 3d8ccfb; 0.0486 % with 95 ns phases). p2 could rise only after p1e had fallen (0.70 ns after clk1), the delay line's two l = 0.8 um inverters had brought p1 down (2.37 ns later) and the release detector and its guard of two more had passed (2.17 ns), 6.5 ns after clk1 fell on the drawn block. At ss and −20 C the guard set p2's start even with 5 ns gaps (clk2 to p2 1.49 ns, against 0.50 ns at tt).
+Every testbench drove clk1 and clk2 high for 95 ns with 5 ns gaps, the shortest phases that the specification allows. With both clocks high for 100 ns (complementary) the settle row's 1.0 V step read 0.0735 % at ss, 1.7 V, 85 C, 90 ns after clk2 rises, against 0.05 %, and 0.0597 % with 97.5 ns phases (settlegap testbench on commit 3d8ccfb; 0.0486 % with 95 ns phases). p2 could rise only after p1e had fallen (0.70 ns after clk1), the delay line's two l = 0.8 um inverters had brought p1 down (2.37 ns later) and the release detector and its guard of two more had passed (2.17 ns), 6.5 ns after clk1 fell on the drawn block at ss and 85 C (its clocks testbench with complementary clocks, run on copies of the drawn block). At ss the guard set p2's start even with 5 ns gaps (clk2 to p2 1.48 ns at 85 C and 1.49 ns at −20 C, against 0.50 ns at tt).
 
 Three changes were tried, each with the settlegap and settle testbenches at ss and 85 C and the noise testbench at ff and 85 C on the extracted blocks (working copies of commit 3d8ccfb; the unchanged stage's noise is the CI run of commit 0a7e417):
 
 | Change | 100 ns phases | 97.5 ns | 95 ns (settle) | noise, ff 85 C |
 |---|---|---|---|---|
-| none | 0.0735 % | 0.0588 % | 0.0486 % | 122.8 uV |
+| none | 0.0735 % | 0.0597 % | 0.0486 % | 122.8 uV |
 | 1. delay line and the p1-to-p2 guard at l = 0.35 um | 0.0593 % | 0.0482 % | 0.0450 % | |
 | probe, not kept: change 1 with 10 % more current in every branch fed from vbp | 0.0436 % | | 0.0330 % | 123.3 uV |
 | 2. change 1 with 1.75 pF instead of 2 pF of MIM load a side (kept) | 0.0383 % | 0.0309 % | 0.0287 % | 124.6 uV |
 
-Change 1 leaves p1e 0.64 ns ahead of p1 and p1 1.16 ns ahead of p2 at ff with complementary clocks, against the clock generator's own 0.5 ns and 1 ns, and p2 then rises 4.15 ns after clk2 at ss and 85 C. The same gates take about 1.7 times as long there as at ff, so no sizing that keeps those two rows at ff brings p2 within the 2 ns of clk2 that the amplifier's settling at ss and 85 C allowed. The probe put 2 uA more into the vbp diode (a 2 um finger beside its mirror), which also moved the bias generator's replica levels; the bias generator's own row read 21.4 % against 20 % at ss, mismatch sample 7, and the settling gained less than from the smaller load, so it was not kept. The 1.75 pF load speeds the main loop by about 7 % (9.66 ns against 10.33 ns at ss and 85 C) and costs 1.3 uV of noise at ff and 85 C, 126.0 uV at the ff crossing with 1.7 V, 85 C and low R and C (noise testbench on the same copy).
+Change 1 leaves p1e 0.64 ns ahead of p1 and p1 1.16 ns ahead of p2 at ff with complementary clocks, against the clock generator's own 0.5 ns and 1 ns, and p2 then rises 4.15 ns after clk2 at ss and 85 C. The same gates take about 1.7 times as long there as at ff, so no sizing that keeps those two rows at ff brings p2 within the 2 ns of clk2 that the amplifier's settling at ss and 85 C allowed. The probe put 2 uA more into the vbp diode (a 2 um finger beside its mirror), which also moved the bias generator's replica levels; the bias generator's own row read 21.4 % against 20 % at ss, mismatch sample 7, and the settling gained less than from the smaller load, so it was not kept. The 1.75 pF load speeds the main loop by about 7 % (9.66 ns against 10.33 ns at ss and 85 C) and costs 1.8 uV of noise at ff and 85 C, 126.0 uV at the ff crossing with 1.7 V, 85 C and low R and C (noise testbench on the same copy).
 
 The delay line and the guard now take part of their delay from the drawn wiring: on the schematic, which carries no wire loads, p1e leads p1 by 0.30 ns at ff and p1 leads p2 by 0.40 ns with complementary clocks, and the clock generator's rows judge the drawn block. The settle testbench's steps are now also run with 97.5 ns and 100 ns phases by the own row settle_gap, and the clock generator's own rows with complementary clocks.
