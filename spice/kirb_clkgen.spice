@@ -40,9 +40,9 @@ xrelease2pb release2 p2copy release2mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 
 * guard delays
 * When clk2 rises less than about 3.5 ns after clk1 falls (at ss), p2 waits for p1's release and this
-* guard, and every ns of that wait is lost to the settling in p2, so the guard from p1 to p2 is the
-* shortest that keeps 1 ns between the phases at ff. The guard from p2 to p1 stays long, as the next p1
-* has time to spare. Both also set the gap when en falls during p2.
+* guard, and every ns of that wait is lost to the settling in p2, so the guard from p1 to p2 is kept
+* short, 1.16 ns between the phases at ff against the 1 ns asked. The guard from p2 to p1 stays long, as
+* the next p1 has time to spare. Both also set the gap when en falls during p2.
 xguard1an guard1a release1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.6 ns with hold1 at ff, 1.16 ns from p1b to p2 with complementary clocks on the drawn block
 xguard1ap guard1a release1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the nfet
 xguard1bn guard1b guard1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as guard1a
