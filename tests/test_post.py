@@ -431,7 +431,8 @@ def settlegap_record(folder, width, delay, responses, levels=(1.0, -1.0), p2=Tru
     plain = [(200e-9 * k + 100e-9, 200e-9 * k + 100e-9 + width) for k in range(9)]
     stretched = [(1900e-9, 2400e-9), (2600e-9 - width, 3100e-9 - width)]
     clk2 = clock_wave(GAP_T, plain + stretched)
-    phase = clock_wave(GAP_T, [(rise + 0.5e-9 + delay - 0.5e-9, fall) for rise, fall in plain + stretched])
+    # every edge crosses vdd/2 half way up, so p2 crosses it delay after clk2 does
+    phase = clock_wave(GAP_T, [(rise + delay, fall) for rise, fall in plain + stretched])
     out = np.zeros_like(GAP_T)
     for (rise, fall), level, response in zip(stretched, levels, responses):
         opened = rise + 0.5e-9 + delay

@@ -110,7 +110,7 @@ In the CI run of commit 9d5e03a every block's configuration ended SIGNOFF PASS, 
 | kirb_clkgen | non-overlap, p2 to p1, 95 and 100 ns phases | ≥ 1 ns | 1.78 ns | ff, 100 ns | 1.78 to 4.79 ns |
 | kirb_clkgen | clk2 to p2, 95 ns phases | ≤ 3 ns | 0.69 ns | ss | 0.40 to 0.69 ns |
 
-Each block's testbench drives it from its neighbours' schematics and loads it with its next stage: the clock generator with the sampler and the common-mode feedback, the common-mode feedback with the clock generator, the bias and the core's two steering gates, the sampler with the bias on vcmi, the DAC with the bias on ibdac, the bias with capacitors for the core's gates and the DAC. The clock generator's delay line and guards take part of their delay from the drawn wiring, 5.2 to 6.5 fF on each of their nodes (extracted kirb_clkgen of commit 9d5e03a): p1e falls 0.64 to 1.08 ns before p1 on the drawn block, against 0.30 ns at ff on the schematic, which carries no wire loads. The delay line and the guard from p1 to p2 are kept short, because with complementary clocks p2 waits for them: at ff they leave 0.64 ns against the 0.5 ns asked of p1e's lead and 1.16 ns against the 1 ns asked between the phases. The p1e driver is twice the first design's so that p1e still falls fast (doc/failures.md).
+Each block's testbench drives it from its neighbours' schematics and loads it with its next stage: the clock generator with the sampler and the common-mode feedback, the common-mode feedback with the clock generator, the bias and the core's two steering gates, the sampler with the bias on vcmi, the DAC with the bias on ibdac, the bias with capacitors for the core's gates and the DAC. The clock generator's delay line and guards take part of their delay from the drawn wiring, 5.2 to 6.5 fF on each of their nodes (extracted kirb_clkgen of commit 9d5e03a): p1e falls 0.64 to 1.08 ns before p1 on the drawn block, against 0.30 ns at ff on the schematic, which carries no wire loads (clocks testbench with --schematic on the tree of commit 9d5e03a). The delay line and the guard from p1 to p2 are kept short, because with complementary clocks p2 waits for them: at ff they leave 0.64 ns against the 0.5 ns asked of p1e's lead and 1.16 ns against the 1 ns asked between the phases. The p1e driver is twice the first design's so that p1e still falls fast (doc/failures.md).
 
 signoff/kirb.toml lists every leaf block with its layout, so every row of the stage runs on extracted netlists only, and no estimated wire load is left in spice/. kirb_boostn and kirb_boostp are drawn inside kirb_ota, whose extracted netlist is flat. `make extract` joins the fingers of each transistor of the core (kirb/netlist.py) into one instance with m and mult set to the finger count and the mean source and drain areas, so the totals are kept and the PDK's mismatch sees the whole gate area. `make joined` runs the stage testbench at tt on both. On commit 68043aa it gave the same error at every input common mode to the five printed digits, and offsets that differ by at most 0.7 nV at the input, in 73.6 s of CPU time on the joined netlist against 140.2 s on the per-finger one.
 

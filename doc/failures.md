@@ -233,4 +233,4 @@ Three changes were tried, each with the settlegap and settle testbenches at ss a
 
 Change 1 leaves p1e 0.64 ns ahead of p1 and p1 1.16 ns ahead of p2 at ff with complementary clocks, against the clock generator's own 0.5 ns and 1 ns, and p2 then rises 4.15 ns after clk2 at ss and 85 C. The same gates take about 1.7 times as long there as at ff, so no sizing that keeps those two rows at ff brings p2 within the 2 ns of clk2 that the amplifier's settling at ss and 85 C allowed. The probe put 2 uA more into the vbp diode (a 2 um finger beside its mirror), which also moved the bias generator's replica levels; the bias generator's own row read 21.4 % against 20 % at ss, mismatch sample 7, and the settling gained less than from the smaller load, so it was not kept. The 1.75 pF load speeds the main loop by about 7 % (9.66 ns against 10.33 ns at ss and 85 C) and costs 1.8 uV of noise at ff and 85 C, 126.0 uV at the ff crossing with 1.7 V, 85 C and low R and C (noise testbench on the same copy).
 
-The delay line and the guard now take part of their delay from the drawn wiring: on the schematic, which carries no wire loads, p1e leads p1 by 0.30 ns at ff and p1 leads p2 by 0.40 ns with complementary clocks, and the clock generator's rows judge the drawn block. The settle testbench's steps are now also run with 97.5 ns and 100 ns phases by the own row settle_gap, and the clock generator's own rows with complementary clocks.
+The delay line and the guard now take part of their delay from the drawn wiring: on the schematic, which carries no wire loads, p1e leads p1 by 0.30 ns at ff and p1 leads p2 by 0.40 ns with complementary clocks (clocks testbench with --schematic on the same copy), and the clock generator's rows judge the drawn block. The settle testbench's steps are now also run with 97.5 ns and 100 ns phases by the own row settle_gap, and the clock generator's own rows with complementary clocks.
