@@ -227,3 +227,8 @@ The signed-off stage was read again, block by block, with its testbenches, post 
      - Shorter clock-generator delays; 1.75 pF output load.
      - own row settle_gap
      - 0.0383 % worst (CI run of commit 9d5e03a)
+   * - The trim steps named no conversion count; the README timed settling from p2, not clk2.
+     - misleads a user
+     - Readings average at least 64 conversions; settle counts from clk2.
+     - none (documents)
+     - datasheet trim steps 2 and 3; README settle row

@@ -27,7 +27,7 @@ Figures from `signoff run signoff/kirb.toml` in the CI run of commit 9d5e03a, at
 | function_tt | ≤ 0.5 %FS | 0.0076 %FS | tt | extracted | met |
 | function | ≤ 0.5 %FS | 0.0109 %FS | ff | extracted | met |
 | function_incm (0.5, 1.1, 1.3 V input common mode) | ≤ 0.5 %FS | 0.0090 %FS | ss, 0.5 V | extracted | met |
-| settle: a 1.0 V differential output step within 0.05 % of its final value 90 ns after p2 opens | ≤ 0.05 % | 0.0287 % | ss, 85 C | extracted | met |
+| settle: a 1.0 V differential output step within 0.05 % of its final value 90 ns after clk2 rises | ≤ 0.05 % | 0.0287 % | ss, 85 C | extracted | met |
 | settle_70ns (stretch) | ≤ 0.05 % | 0.165 % | ss, 85 C | extracted | missed, 0.059 % at tt and 85 C |
 | doublet | ≤ 1.0 | 0.317 | ss, −20 C | extracted | met |
 | gain | ≥ 85 dB | 105.8 dB | ss, −20 C | extracted | met |

@@ -126,9 +126,11 @@ The trim DAC steers binary-weighted currents of 1, 2, 4 and 8 units into foldp o
 Production test trims once at 27 C and 1.8 V with kirb/trim.py:
 
 1. Short the inputs at the common mode, enable the stage and run the clocks for at least twelve periods.
-2. Read the differential output at the end of p2 with trim 00000.
-3. Write code +15 (01111), wait at least six periods and read the output again.
+2. Read the differential output at the end of p2 with trim 00000, as the mean of at least 64 conversions.
+3. Write code +15 (01111), wait at least six periods and read the output again, as the mean of at least 64 conversions at the end of p2.
 4. The step is the difference over 15 codes. The routine picks the code nearest to cancelling the first reading and writes it in sign-magnitude.
+
+A reading of a single conversion carries the stage's noise into the choice of code: it can pick the wrong code and leave a part above the specification's 0.6 mV after trim.
 
 The routine refuses a reading that is not an ASCII decimal number in volts without a unit (such as -1.25e-3), a reading beyond ±0.2 V, a step that lowers the output, a step outside 0.6 to 1.0 mV a code at the input (2.4 to 4.0 mV at the output, judged to 0.1 uV), and a part whose nearest code lies beyond ±15. A refused part is not trimmed, and its refusal names the reason (reading, step or range). Note that a dead bit 0 or 1 leaves the step inside the window, so the two readings cannot find it.
 
